@@ -8,8 +8,8 @@ ibias vdd ib 20u
 
 * blocks
 .param cmshift=0
-xcore vdd 0 sump sumn outp outn outp outn vcmshifted vbp vbpc vbnc vtail icmfb hakra_core
-xbias vdd 0 ib vbp vbpc vbnc vtail icmfb hakra_bias
+xcore vdd 0 sump sumn outp outn outp outn vcmshifted vbp vbpc vbn0 vbnc ib vfref icmfb hakra_core
+xbias vdd 0 ib vbp vbpc vbn0 vbnc vfref icmfb ipr hakra_bias
 xcmref vdd 0 vcmref hakra_cmref
 xfbnet vinp vinn sump sumn outp outn vdd 0 hakra_fbnet
 vshift vcmshifted vcmref {cmshift}

@@ -6,8 +6,8 @@ vdd vdd 0 {vdd}
 ibias vdd ib 20u
 
 * blocks; sump/sumn reach the core's inp/inn only through the probe
-xcore vdd 0 inp inn outp outn outp outn vcmref vbp vbpc vbnc vtail icmfb hakra_core
-xbias vdd 0 ib vbp vbpc vbnc vtail icmfb hakra_bias
+xcore vdd 0 inp inn outp outn outp outn vcmref vbp vbpc vbn0 vbnc ib vfref icmfb hakra_core
+xbias vdd 0 ib vbp vbpc vbn0 vbnc vfref icmfb ipr hakra_bias
 xcmref vdd 0 vcmref hakra_cmref
 xfbnet vinp vinn sump sumn outp outn vdd 0 hakra_fbnet
 

@@ -1,33 +1,49 @@
 * HAKRA bias: cascode mirrors from the 20 uA bench current
-.subckt hakra_bias vdd vss ibias vbp vbpc vbnc vtail icmfb
+.subckt hakra_bias vdd vss ibias vbp vbpc vbn0 vbnc vfref icmfb ipr
 
-* master NMOS reference, one unit of the tail
-XMNI ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=1
+* master NMOS reference, one tail unit; ibias is also the tail's gate line
+* the series resistor takes 30 mV off its VDS, so it sits near the tail's 0.2 to 0.35 V over the corners
+XMNI nmi ibias vss vss sg13_lv_nmos w=20u l=1u ng=2
+XRT ibias nmi vss rppd w=1u l=5.8u b=0
 
-* 20 uA into the PMOS reference; vbpc sits 20 uA x 7.5 kohm below vbp, which sets the sources' VSD near 0.17 V
-XMN1 vbpc ibias vss vss sg13_lv_nmos w=10u l=1u ng=1
-XRPC vbp vbpc vss rppd w=1u l=28u b=0
-XMPR vbp vbp vdd vdd sg13_lv_pmos w=50u l=1u ng=5
+* fold reference: 20 uA x 8 kohm below vdd; the boosters hold the fold nodes here
+XRF vdd vfref vss rppd w=1u l=31u b=0
+* PMOS cascode gate: a diode matched to the reference cascode, below vfref, so the PMOS references see the fold nodes' VSD
+XMPD vbpc vbpc vfref vdd sg13_lv_pmos w=20u l=0.3u ng=2
+XNPD vbpc ibias vss vss sg13_lv_nmos w=20u l=1u ng=2
 
-* tail reference, one unit of M0; the series resistor drops its VDS to the tail's at the input common mode
-XMP4 np4 vbp vdd vdd sg13_lv_pmos w=50u l=1u ng=5
-XMP4C vtail vbpc np4 vdd sg13_lv_pmos w=50u l=1u ng=5
-XRT vtail ndr vss rppd w=1u l=2.5u b=0
-XMNR ndr vtail vss vss sg13_lv_nmos w=10u l=1u ng=1
+* PMOS reference, one unit of the sources (W/L 67 at 20 uA, weak inversion), cascoded on vbpc
+XMPR npr vbp vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2
+XMPRC vbp vbpc npr vdd sg13_lv_pmos w=20u l=0.3u ng=2
+* its NMOS feed is cascoded on vbnc, which puts it near the master's VDS
+XNPRC vbp vbnc npr2 vss sg13_lv_nmos w=10u l=0.5u ng=1
+XNPR npr2 ibias vss vss sg13_lv_nmos w=20u l=1u ng=2
 
-* NMOS cascode bias: Vgs of an NMOS diode at 20 uA plus 20 uA x 14.5 kohm, which leaves the sinks about 0.31 V at tt
-XMP2 np2 vbp vdd vdd sg13_lv_pmos w=50u l=1u ng=5
-XMP2C vbnc vbpc np2 vdd sg13_lv_pmos w=50u l=1u ng=5
+* NMOS cascode gate: Vgs of a diode plus 20 uA x 14.5 kohm, which leaves the sinks about 0.3 V
+XMP2 vbnc vbp vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2
 XRNC vbnc nd2 vss rppd w=1u l=56u b=0
 XMN2 nd2 nd2 vss vss sg13_lv_nmos w=6.4u l=1u ng=1
+* start-up trickle, about 0.2 uA: without it the loop through vbnc and vbp can rest at zero current
+XMSU vbnc vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1
+
+* sink reference, one unit of the sinks; 2.5 kohm in series brings its VDS toward the sinks'
+XMP5 np5 vbp vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2
+XMP5C vbn0 vbpc np5 vdd sg13_lv_pmos w=20u l=0.3u ng=2
+XRN0 vbn0 nn0 vss rppd w=1u l=9.6u b=0
+XMN0 nn0 vbn0 vss vss sg13_lv_nmos w=10u l=2u ng=1
 
 * 20 uA into the CMFB replica
-XMP3 np3 vbp vdd vdd sg13_lv_pmos w=50u l=1u ng=5
-XMP3C icmfb vbpc np3 vdd sg13_lv_pmos w=50u l=1u ng=5
+XMP3 np3 vbp vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2
+XMP3C icmfb vbpc np3 vdd sg13_lv_pmos w=20u l=0.3u ng=2
 
-* decoupling: PMOS lines to vdd, NMOS lines to vss; 400 um2 of gate, a few pF each, long L for low leakage
+* 1 uA sink for the pseudo-resistor bias, 1/20 of a unit
+XNIP ipr ibias vss vss sg13_lv_nmos w=1u l=1u ng=1
+
+* decoupling: PMOS lines to vdd, NMOS lines to vss; long L for low gate leakage
 XDP1 vdd vbp vdd vdd sg13_lv_pmos w=40u l=10u ng=4
 XDP2 vdd vbpc vdd vdd sg13_lv_pmos w=40u l=10u ng=4
-XDN1 vss vtail vss vss sg13_lv_nmos w=40u l=10u ng=4
+XDP3 vdd vfref vdd vdd sg13_lv_pmos w=40u l=10u ng=4
+XDN1 vss ibias vss vss sg13_lv_nmos w=40u l=10u ng=4
 XDN2 vss vbnc vss vss sg13_lv_nmos w=40u l=10u ng=4
+XDN3 vss vbn0 vss vss sg13_lv_nmos w=40u l=10u ng=4
 .ends hakra_bias

@@ -58,8 +58,8 @@ XMNR wn gn gn wn sg13_lv_pmos w=0.6u l=2u ng=1
 XMNG gn vn vss vss sg13_lv_nmos w=0.15u l=30u ng=1
 
 * gate-leakage injectors: inversion tunnelling from vdd, about 0.85 of the input pair's gate current at ff
-XMIP sump vdd sump vss sg13_lv_nmos w=8.5u l=0.4u ng=1
-XMIN sumn vdd sumn vss sg13_lv_nmos w=8.5u l=0.4u ng=1
+XMIP sump vdd sump vss sg13_lv_nmos w=1.5u l=0.4u ng=1
+XMIN sumn vdd sumn vss sg13_lv_nmos w=1.5u l=0.4u ng=1
 
 * estimated bottom-plate (5% of the plate) and wiring loads
 CBIP vinp vss 120f

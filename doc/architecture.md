@@ -1,0 +1,84 @@
+# HAKRA architecture, revision 3
+
+HAKRA is a fully differential capacitive-feedback gain stage (gain 8, Cin 2.4 pF = 8 x 0.3 pF cap_cmim units, Cf 0.3 pF,
+2 pF load per side, 500 ohm source per side) on sg13_lv devices, 1.14 to 1.26 V, -40 to 125 C. Output common mode
+0.614 VDD, full scale 600 mVpp differential, so each output spans 0.55 to 0.85 V at 1.14 V. The first cut met every
+row at typical and missed at the ends of the ranges (DC gain 59.3 dB and step gain 7.836 at ss_hot, settling 62 ns at
+ss_hot and 113 ns at ff_cold, pseudo-resistor 119 Mohm at ff_cold, input pair dead after start-up). This revision
+changes the core, the bias and the feedback network as follows. Figures are plan targets at typical unless a corner
+is named.
+
+## Blocks and ports
+
+| block | ports | change |
+|---|---|---|
+| hakra_core | vdd vss inp inn outp outn senp senn vcmref vbp vbpc vbn0 vbnc vtail vfref icmfb | boosted PMOS cascodes, split sinks, more current |
+| hakra_bias | vdd vss ibias vbp vbpc vbn0 vbnc vtail vfref icmfb ipr | low-voltage cascode references, fold reference, pseudo-resistor current |
+| hakra_cmref | vdd vss vcmref | unchanged: rppd divider, 8 of 13 units |
+| hakra_fbnet | vinp vinn sump sumn outp outn vdd vss ipr rst | pseudo-resistor biased from ipr, leakage cancel, reset switches |
+| hakra_por | vdd vss rst | new: self-timed power-on pulse |
+| hakra (top) | vdd vss vinp vinn outp outn ibias | joins senp/senn to outp/outn |
+
+## Core
+
+- Tail M0: 1.2 mA (60 units of the 20 uA reference), L = 1 um, VDS >= Vdsat + 50 mV at ss_cold.
+- Input pair M1/M2: 600 uA each, gate area cut from 48 to 12 um2 per side (W = 60 um, L = 0.2 um) for gate leakage;
+  gm about 10 mS at tt, 7.5 mS at ss_hot. Cascoded as before (M1C/M2C, gate vbic one Vgs plus 0.2 V above the tail).
+- PMOS sources M3/M4: 750 uA each (600 to the pair, 150 to the output branch), gate vbp.
+- PMOS cascodes M5/M6, gain-boosted. Each side has its own single-ended booster: an NMOS source follower (5 uA)
+  shifts the fold node down by one Vgs, a matched follower shifts the fold reference vfref, and a PMOS-input pair
+  (10 uA tail, NMOS mirror load, diode on the reference side) drives the cascode gate. The booster holds the fold node
+  at vfref = VDD - 10 uA x 18 kohm (rppd), which sets VSD(M3) = 0.18 V directly, and lets M5 run down to about 80 mV
+  VSD at the top of full scale while R_up stays above 5 Mohm (booster gain 30 to 40 dB). Booster unity gain about
+  90 MHz into M5's gate (M5 about 100/0.3 um, 0.25 pF), fold-node pole above 1 GHz.
+- Output branch: 150 uA per side. NMOS cascodes M7/M8 (gate vbnc, L = 1 um), sinks split in two: a fixed part M9F/M10F
+  on vbn0 (100 uA, L = 2 um) and a CMFB-driven part M9/M10 on vbn (50 uA, L = 2 um). R_dn about 300 kohm at ss_hot,
+  so A0 = gm1 x (R_dn || R_up) about 67 dB at ss_hot, 70 dB at tt.
+- CMFB error amplifier as before (triode sense pair on the outputs degenerating branch A, triode reference pair on
+  vcmref degenerating branch B, PMOS mirror, replica from icmfb), its output vbn drives only the 50 uA part, so vbn
+  carries a third of the sink gate area. CM-only caps from vbn to each output cut from 0.8 to 0.2 pF. Target CM
+  crossover 15 to 30 MHz with 60 deg, so that the output CM excursion of a differential step settles in the step.
+
+Supply current: 2 x 750 uA + CMFB 60 uA + boosters 2 x 20 uA + bias about 150 uA + cmref 18 uA, about 1.8 mA (3 mA
+limit at tt).
+
+## Bias
+
+Every reference device runs at the VDS of the device it is copied to: low-voltage cascode mirrors (reference diode
+plus cascode, the cascode gate from a stacked diode or a resistor drop), so the tail, sources, sinks and boosters
+follow the 20 uA bench current within a few percent at every corner. The tail reference keeps its series rppd
+resistor, sized so that its VDS equals the tail's at the input common mode. vbn0 and vbnc come from the same NMOS
+reference. vfref = VDD - 10 uA x 18 kohm. ipr is a 100 nA copy of the bench current for the pseudo-resistors
+(20 uA divided by 200 in two mirrors).
+
+## Summing nodes and start-up
+
+- Pseudo-resistor pair per side (outn to sump, outp to sumn), PMOS, its gate one replica Vsg below the midpoint as
+  before, the replica fed from ipr (bench current, not a self-made reference), so its conduction follows the bench
+  current over process and temperature.
+- Net DC current into each summing node at most 20 pA at every corner: the pair's gate area is cut to 12 um2 (about
+  30 pA at ff_hot by the kit's tunnelling model), and a small NMOS injector (gate at VDD, channel on the summing node)
+  returns about half of it. Pair at 530 Mohm or more at its operating point, at most 20 mV across it, at most 50 pA
+  with 150 mV across at 125 C.
+- Power-on: hakra_por makes a pulse rst of 1 to 5 us after VDD rises (an RC of rppd and MOS capacitance, charged from
+  a small current, and a Schmitt-free two-inverter detector on a current-starved stage), and rst drives the
+  pseudo-resistor gates low (fully on) so that each summing node is tied to its output for the pulse. Released, the
+  switch is the pseudo-resistor itself, so no new leakage path is added to the summing nodes. The pulse is checked at
+  every corner with VDD ramps of 1 us and 100 us.
+
+## Rows added for the first cut's findings
+
+| row | bench | figure | limit |
+|---|---|---|---|
+| gain and dc_gain at ff_hot with VDD = 1.14 V | step, openloop | gain, a0_db | as the specification |
+| idle saturation margin | opcheck | smallest VDS - VDSAT of every signal-path and CMFB device | >= 30 mV |
+| booster loop | boostloop | pm_deg | >= 60 deg |
+| closed-stage high-pass corner | highpass | f_hp_hz | <= 1000 Hz |
+| net current into each summing node | pseudores | i_net_pa | <= 20 pA |
+| CM excursion of the step after 60 ns | step | cm_dev_mv | printed |
+| power-on pulse width | por | width_us | 1 to 5 us at ramps of 1 and 100 us |
+
+## CPU time
+
+Each transient about 3 s, each AC or op run under 1 s on one core at present; the added benches add about 20 runs
+per `signoff run`.
