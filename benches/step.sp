@@ -22,6 +22,7 @@ cl2 outn 0 2p
 save outp outn
 tran 0.05n 222n 0 0.1n
 let vd = v(outp)-v(outn)
+let vc = (v(outp)+v(outn))/2
 
 * output before the step, 60 ns after it and 200 ns after it
 meas tran v_before avg vd from=10n to=19.5n
@@ -37,6 +38,13 @@ meas tran t_in when outside=0 fall=last
 let settle_ns = (t_in-20n)*1e9
 let v_step_mv = 1000*(v_200-v_before)
 print settle_ns v_step_mv
+
+* output common-mode excursion from 60 ns after the step on, against its value at 200 ns
+meas tran vc_200 find vc at=220n
+let vc_off = abs(vc-vc_200)
+meas tran vc_dev max vc_off from=80n to=220n
+let cm_dev_mv = 1000*vc_dev
+print cm_dev_mv
 
 * waveform for the datasheet plot
 wrdata step_wave.txt vd

@@ -167,3 +167,144 @@ Cases worked from the plan and the specification
        the gain-boosted cascode.
      - ``cmshift`` bench (30 mV in series with ``vcmref``), own row ``gain_cm_shifted`` at -30 and +30 mV.
      - open (listed)
+
+Review of the first cut
+-----------------------
+
+The first cut's netlists and benches were read, and single benches were run at the corners and at the crossing
+fast, 125 C, 1.14 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 16 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - Status
+   * - RV-1
+     - ss_hot: an ideal booster on the PMOS cascodes gives gain 7.945 but 72 ns settling; a differential step moves
+       the output CM by -4.3 and +1.9 mV, still moving at 200 ns, because the CM loop crosses over at 2.0-2.8 MHz.
+     - serious
+     - The CMFB now drives part of the PMOS sources at the fold nodes, where the error amplifier's output sits at
+       the level of its own PMOS mirror; the sinks are fixed. CM crossover 4-8 MHz with 61-78 deg.
+     - ``step`` prints ``cm_dev_mv``; ``cmloop`` prints ``ugf_mhz``; ``settling`` at ss_hot.
+     - see the README
+   * - RV-2
+     - ff, 1.14 V, 125 C: A0 60.5 dB, step gain 7.870, sinks 2.5 mV into triode.
+     - serious
+     - Boosted PMOS cascodes; sinks at W/L 40.
+     - Own rows ``gain_ff_low_supply``, ``dc_gain_ff_low_supply`` and ``settling_ff_low_supply``.
+     - see the README
+   * - RV-3
+     - XMBC in triode at every hot corner (44 mV against 174 mV VDSAT at ff_hot); CM loop gain 51 dB; -10 mV CM
+       error.
+     - serious
+     - The CMFB output now drives PMOS gates, so it sits one PMOS VSG below VDD like the mirror's diode, and the
+       branch cascodes keep their VDS.
+     - ``opcheck`` (replicas of every signal-path and CMFB device on the core's node voltages), own row
+       ``idle_saturation_margin`` >= 30 mV; it prints the branch currents.
+     - see the README
+   * - RV-4
+     - ``pseudores`` reads the node's whole self-conductance; the closed-stage high-pass corner is 4.7 kHz at ff_cold.
+     - serious
+     - ``r_mohm`` is the pair's own resistance; the closed-stage corner is measured.
+     - ``pseudores``; ``highpass`` bench and its row.
+     - see the README
+   * - RV-5
+     - References at other VDS than their mirrors: 21-25 uA for 20 uA, tail 641-926 uA.
+     - serious
+     - The PMOS references see the fold nodes' VSD through a cascode on vbpc; their NMOS feeds are cascoded; L = 1 um
+       NMOS units; the master's VDS is brought near the tail's by a small series resistor.
+     - ``opcheck`` prints ``i_tail_ua``, ``i_source_ua``, ``i_cmfb_source_ua``, ``i_output_ua`` at every corner.
+     - see the README
+   * - RV-6
+     - DM crossover 16 MHz at ss_hot; 1.23 of 3 mA used; 0.8 pF CM caps on each output.
+     - serious
+     - Tail 1.0 mA with a 13 um2 pair; DM crossover 30-43 MHz.
+     - ``dmloop``; ``settling`` at every corner and crossing.
+     - see the README
+   * - RV-7
+     - Pseudo-resistor current at 150 mV spreads 28-464 pA; ff_cold output drifts 0.14 % from 60 to 200 ns.
+     - serious
+     - Pseudo-resistor bias from the bench current (``ipr``).
+     - ``pseudores`` at every corner, ``settling`` at ff_cold, ``sustained_shift``.
+     - see the README
+
+Review of revision 3
+--------------------
+
+The revised plan (doc/architecture.md) was reviewed from the specification and the plan alone, with hand
+calculation and single-device runs on the kit's models, before the revision was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 16 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - Status
+   * - RR-1
+     - The output branch is the difference of 750 uA sources and half the tail; over the corners it runs 95-187 uA
+       and the CMFB-driven sink part would have to carry -46 to +87 uA, cutting off at ff, 125 C.
+     - serious
+     - The CMFB drives PMOS sources in parallel with the fixed ones (65-170 uA over the corners); all sinks are fixed.
+     - ``opcheck`` prints ``i_cmfb_source_ua``; ``output_cm`` over mismatch.
+     - see the README
+   * - RR-2
+     - vbic = vcm + 0.2 V leaves the input device 4-8 mV of margin at 125 C.
+     - minor
+     - vbic 0.25 V above the tail (17 kohm, 11 uA).
+     - ``opcheck``.
+     - see the README
+   * - RR-3
+     - The tail cannot have 50 mV of margin at ss_cold (136 mV available); 20 mV at ss_hot with 800/1 um.
+     - minor
+     - Tail 1000/1 um at 1.0 mA; the margin is held to the 30 mV row.
+     - ``opcheck``; stretch row ``tail_headroom``.
+     - see the README
+   * - RR-4
+     - M3 near triode at 125 C with 0.18 V of VSD; the top of full scale cannot hold M3 and M5 both saturated at
+       1.14 V and 125 C.
+     - serious
+     - M3 at W/L 67 per unit; fold reference 8 kohm x 20 uA; M5 runs in triode at the top of full scale and the
+       booster holds the fold node.
+     - ``gain``, ``gain_cm_shifted`` at ss_hot; ``opcheck``.
+     - see the README
+   * - RR-5
+     - R_up at the top of full scale with a 30-40 dB booster is 0.16-0.5 Mohm at ss, 125 C, not 5 Mohm.
+     - minor
+     - Budget corrected; the gain rows are simulated at 0.85 V and, with the output CM 30 mV high, at 0.88 V.
+     - ``gain``, ``gain_cm_shifted``.
+     - see the README
+   * - RR-6
+     - Input-pair gm is 7.5 mS at tt, not 10 mS.
+     - minor
+     - Noted; A0 simulated 68-72 dB over the corners.
+     - ``openloop``.
+     - see the README
+   * - RR-7
+     - The booster's PMOS tail is out of saturation at 125 C with a wide follower.
+     - minor
+     - Followers 0.5/1 um (about 0.53 V of shift).
+     - ``opcheck``.
+     - see the README
+   * - RR-8
+     - 12 um2 of input gate leaks 59-63 pA at ff, 125 C; a VDD-gated injector does not track it (cold/hot 0.22
+       against 0.75, +64 % from 1.14 to 1.26 V).
+     - serious
+     - See the feedback network; the net current into each summing node is printed.
+     - ``pseudores`` prints ``i_net_pa``.
+     - see the README
+   * - RR-9
+     - A 1-5 us power-on pulse that starts when its devices conduct ends before a 100 us VDD ramp has brought the
+       core up.
+     - serious
+     - The pulse is released only above about 1.0 V of VDD, then self-timed.
+     - ``por`` bench at VDD ramps of 1 us and 100 us.
+     - see the README
