@@ -3,7 +3,7 @@
 CONFIG := signoff/hakra.toml
 PYTHON ?= python3
 
-.PHONY: step test signoff pytest corners clean
+.PHONY: step test signoff pytest rules corners clean gds layout_png
 
 # step at typical, with its plot
 step:
@@ -11,19 +11,40 @@ step:
 	$(PYTHON) tools/plot_step.py build/signoff/hakra.sim.step/spec/step/tt/step_wave.txt doc/step_tt.png && exit $$status
 
 # what CI runs
-test: pytest signoff
+test: pytest gds rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+# the project's own measure of LU.b and the wide-metal spacings on the drawn core
+rules: build/gds/hakra_core.gds
+	$(PYTHON) layout/check_rules.py build/gds/hakra_core.gds
+
+signoff: build/gds/hakra_core.gds
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/hakra_core.toml
 	signoff run $(CONFIG)
 
 # one bench at every corner, for example: make corners BENCH=openloop
 corners:
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do signoff sim $(CONFIG) $(BENCH) --corner $$corner; done
+
+# the core's layout: Magic draws it from the kit's generators, then EXTBlock is added
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+gds: build/gds/hakra_core.gds
+
+build/magic/hakra_core.gds: layout/hakra_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hakra_core.tcl
+
+build/gds/hakra_core.gds: build/magic/hakra_core.gds layout/add_extblock.py
+	mkdir -p build/gds
+	klayout -b -r layout/add_extblock.py -rd src=$< -rd dst=$@
+
+layout_png: build/gds/hakra_core.gds layout/plot_layout.py
+	klayout -b -r layout/plot_layout.py -rd gds=$< -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=doc/hakra_core_layout.png
 
 clean:
 	rm -rf build

@@ -17,6 +17,22 @@ rsn sn vinn 500
 cl1 outp 0 2p
 cl2 outn 0 2p
 
+* replicas of the tail, the pair's side p, the top cascode of side p and a sense device, driven by copies of
+* their terminal voltages, so the saturation voltages read the same after extraction
+ed0 d0 0 xdut.xcore.tail 0 1
+eg0 g0 0 ib 0 1
+xr0 d0 g0 0 0 sg13_lv_nmos w=1000u l=1u ng=100
+ed2 d2 0 xdut.xcore.d1p 0 1
+eg2 g2 0 xdut.sumn 0 1
+es2 s2 0 xdut.xcore.tail 0 1
+xr2 d2 g2 s2 0 sg13_lv_nmos w=100u l=0.13u ng=10
+ed6 d6 0 outp 0 1
+eg6 g6 0 xdut.xcore.gbp 0 1
+es6 s6 0 xdut.xcore.foldp 0 1
+xr6 d6 g6 s6 vdd sg13_lv_pmos w=150u l=0.3u ng=15
+eds da 0 xdut.xcore.sa 0 1
+xrs da outn 0 0 sg13_lv_nmos w=2u l=3u ng=1
+
 .nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm}
 .control
 * node voltages 200 ns after the step
@@ -30,10 +46,10 @@ meas tran v_low find v(outn) at=220n
 
 * saturation voltages at the idle point; the settled branch currents equal the idle ones
 op
-let vdsat_tail = @n.xdut.xcore.xm0.nsg13_lv_nmos[vdss]
-let vdsat_pair = @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss]
-let vdsat_top = @n.xdut.xcore.xm6.nsg13_lv_pmos[vdss]
-let vth_sense = @n.xdut.xcore.xms2.nsg13_lv_nmos[vth]
+let vdsat_tail = @n.xr0.nsg13_lv_nmos[vdss]
+let vdsat_pair = @n.xr2.nsg13_lv_nmos[vdss]
+let vdsat_top = abs(@n.xr6.nsg13_lv_pmos[vdss])
+let vth_sense = @n.xrs.nsg13_lv_nmos[vth]
 
 * margins in mV; the pair's side p sees the larger drain swing
 let tail_mv = 1000*(tran1.v_tail-vdsat_tail)

@@ -17,6 +17,14 @@ rsn sn vinn 500
 cl1 outp 0 2p
 cl2 outn 0 2p
 
+* replicas of side n's NMOS cascode and sink
+ed7 d7 0 outn 0 1
+eg7 g7 0 xdut.vbnc 0 1
+es7 s7 0 xdut.xcore.srcn 0 1
+xr7 d7 g7 s7 0 sg13_lv_nmos w=80u l=2u ng=8
+eg9 g9 0 xdut.vbn0 0 1
+xr9 s7 g9 0 0 sg13_lv_nmos w=80u l=2u ng=8
+
 .nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm}
 .control
 save outp outn xdut.sump xdut.sumn
@@ -24,11 +32,10 @@ op
 let vocm_mv = 1000*(v(outp)+v(outn))/2
 print vocm_mv
 
-* output resistance up and down, from the devices' operating points on side n (schematic names)
-* up: PMOS cascode gain over the fold node's source resistance; down: NMOS cascode gain times the sink's ro
-let r_up_kohm = @n.xdut.xcore.xm5.nsg13_lv_pmos[gm]/@n.xdut.xcore.xm5.nsg13_lv_pmos[gds]/@n.xdut.xcore.xm3.nsg13_lv_pmos[gds]/1000
-let r_dn_kohm = @n.xdut.xcore.xm7.nsg13_lv_nmos[gm]/@n.xdut.xcore.xm7.nsg13_lv_nmos[gds]/@n.xdut.xcore.xm9.nsg13_lv_nmos[gds]/1000
-print r_up_kohm r_dn_kohm
+* output resistance down, from replicas of side n's NMOS cascode and sink on their own node voltages
+* (NMOS cascode gain times the sink's ro); the boosted PMOS side is far higher and is not printed
+let r_dn_kohm = @n.xr7.nsg13_lv_nmos[gm]/@n.xr7.nsg13_lv_nmos[gds]/@n.xr9.nsg13_lv_nmos[gds]/1000
+print r_dn_kohm
 ac lin 3 1k 10k
 let a = (v(outp)-v(outn))/(v(xdut.sump)-v(xdut.sumn))
 meas ac a0_db find vdb(a) at=5k

@@ -12,9 +12,10 @@ XRF vdd vfref vss rppd w=1u l=31u b=0
 XMPD vbpc vbpc vfref vdd sg13_lv_pmos w=20u l=0.3u ng=2
 XNPD vbpc ibias vss vss sg13_lv_nmos w=20u l=1u ng=2
 
-* PMOS reference, one unit of the sources (W/L 67 at 20 uA, weak inversion), cascoded on vbpc
-XMPR npr vbp vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2
-XMPRC vbp vbpc npr vdd sg13_lv_pmos w=20u l=0.3u ng=2
+* PMOS reference, 1.1 units of the sources, so the fixed sources carry 25/1.1 x 20 uA = 455 uA
+* (W/L 67 per 20 uA, weak inversion); cascoded on vbpc
+XMPR npr vbp vdd vdd sg13_lv_pmos w=22u l=0.3u ng=2
+XMPRC vbp vbpc npr vdd sg13_lv_pmos w=22u l=0.3u ng=2
 * its NMOS feed is cascoded on vbnc, which puts it near the master's VDS
 XNPRC vbp vbnc npr2 vss sg13_lv_nmos w=10u l=0.5u ng=1
 XNPR npr2 ibias vss vss sg13_lv_nmos w=20u l=1u ng=2
@@ -26,11 +27,11 @@ XMN2 nd2 nd2 vss vss sg13_lv_nmos w=6.4u l=1u ng=1
 * start-up trickle, about 0.2 uA: without it the loop through vbnc and vbp can rest at zero current
 XMSU vbnc vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1
 
-* sink reference, one unit of the sinks; 2.5 kohm in series brings its VDS toward the sinks'
+* sink reference, 1/6.5 of the sinks (130 uA in the output branches); 2.5 kohm in series brings its VDS toward the sinks'
 XMP5 np5 vbp vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2
 XMP5C vbn0 vbpc np5 vdd sg13_lv_pmos w=20u l=0.3u ng=2
 XRN0 vbn0 nn0 vss rppd w=1u l=9.6u b=0
-XMN0 nn0 vbn0 vss vss sg13_lv_nmos w=10u l=2u ng=1
+XMN0 nn0 vbn0 vss vss sg13_lv_nmos w=12.3u l=2u ng=1
 
 * 20 uA into the CMFB replica
 XMP3 np3 vbp vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2
