@@ -11,7 +11,8 @@ ibias vdd ib 20u
 xcore vdd 0 sump sumn outp outn outp outn vcmshifted vbp vbpc vbn0 vbnc ib vfref icmfb hakra_core
 xbias vdd 0 ib vbp vbpc vbn0 vbnc vfref icmfb ipr hakra_bias
 xcmref vdd 0 vcmref hakra_cmref
-xfbnet vinp vinn sump sumn outp outn vdd 0 hakra_fbnet
+xfbnet vinp vinn sump sumn outp outn vdd 0 ipr rstb hakra_fbnet
+xpor vdd 0 rst rstb hakra_por
 vshift vcmshifted vcmref {cmshift}
 
 * source: the step bench's, 37.5 mV differential at 20 ns, 1 ns edges, 500 ohm per side

@@ -9,7 +9,8 @@ ibias vdd ib 20u
 xcore vdd 0 inp inn outp outn outp outn vcmref vbp vbpc vbn0 vbnc ib vfref icmfb hakra_core
 xbias vdd 0 ib vbp vbpc vbn0 vbnc vfref icmfb ipr hakra_bias
 xcmref vdd 0 vcmref hakra_cmref
-xfbnet vinp vinn sump sumn outp outn vdd 0 hakra_fbnet
+xfbnet vinp vinn sump sumn outp outn vdd 0 ipr rstb hakra_fbnet
+xpor vdd 0 rst rstb hakra_por
 
 * sources at the input common mode, 500 ohm per side
 .param vcm={0.614*vdd}

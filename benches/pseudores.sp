@@ -17,57 +17,78 @@ rsn sn vinn 500
 cl1 outp 0 2p
 cl2 outn 0 2p
 
-* copies of the network on the stage's own node voltages
-* copy k holds both summing nodes at sum+ds and both outputs at out+do; their currents are read in the ammeters
+* copies of one pair on the stage's own node voltages: the summing node at sum+ds, the output at out+dout
+* The pair alone is copied, with its bias line and rstb, so that its current is read without the injector.
 .param dr=1m dv=0.15
-.subckt fbcopy ip in sp sn op on vdd ds=0 dout=0
+.subckt paircopy out sum nline rstb vdd ds=0 dout=0
+eout out2 0 value={v(out)+dout}
+esum sum2 0 value={v(sum)+ds}
+enl nline2 0 nline 0 1
+erstb rstb2 0 rstb 0 1
+vam sum2 sum3 0
+xc out2 sum3 vdd 0 nline2 rstb2 hakra_prpair
+.ends paircopy
+xp0 outn xdut.sump xdut.xfbnet.nline xdut.rstb vdd paircopy ds=0 dout=0
+xn0 outp xdut.sumn xdut.xfbnet.nline xdut.rstb vdd paircopy ds=0 dout=0
+xpu outn xdut.sump xdut.xfbnet.nline xdut.rstb vdd paircopy ds={dr} dout=0
+xnu outp xdut.sumn xdut.xfbnet.nline xdut.rstb vdd paircopy ds={dr} dout=0
+xpd outn xdut.sump xdut.xfbnet.nline xdut.rstb vdd paircopy ds={-dr} dout=0
+xnd outp xdut.sumn xdut.xfbnet.nline xdut.rstb vdd paircopy ds={-dr} dout=0
+xph outn xdut.sump xdut.xfbnet.nline xdut.rstb vdd paircopy ds=0 dout={dv}
+xnh outp xdut.sumn xdut.xfbnet.nline xdut.rstb vdd paircopy ds=0 dout={dv}
+xpl outn xdut.sump xdut.xfbnet.nline xdut.rstb vdd paircopy ds=0 dout={-dv}
+xnl outp xdut.sumn xdut.xfbnet.nline xdut.rstb vdd paircopy ds=0 dout={-dv}
+
+* one copy of the whole network, with its own ipr sink, for the current into the summing nodes
+.subckt netcopy ip in sp sn op on rstb ib vdd
 evip ip2 0 ip 0 1
 evin in2 0 in 0 1
 esp sp2 0 sp 0 1
 esn sn2 0 sn 0 1
 eop op2 0 op 0 1
 eon on2 0 on 0 1
-vds1 sp3 sp2 {ds}
-vds2 sn3 sn2 {ds}
-vdo1 op3 op2 {dout}
-vdo2 on3 on2 {dout}
-vamp sp3 sp4 0
-vamn sn3 sn4 0
-xc ip2 in2 sp4 sn4 op3 on3 vdd 0 hakra_fbnet
-.ends fbcopy
-xc0 vinp vinn xdut.sump xdut.sumn outp outn vdd fbcopy ds=0 dout=0
-xcu vinp vinn xdut.sump xdut.sumn outp outn vdd fbcopy ds={dr} dout=0
-xcd vinp vinn xdut.sump xdut.sumn outp outn vdd fbcopy ds={-dr} dout=0
-xch vinp vinn xdut.sump xdut.sumn outp outn vdd fbcopy ds=0 dout={dv}
-xcl vinp vinn xdut.sump xdut.sumn outp outn vdd fbcopy ds=0 dout={-dv}
+erstb rstb2 0 rstb 0 1
+eib ib2 0 ib 0 1
+vamp sp2 sp3 0
+vamn sn2 sn3 0
+xsink ipr ib2 0 0 sg13_lv_nmos w=1u l=1u ng=1
+xc ip2 in2 sp3 sn3 op2 on2 vdd 0 ipr rstb2 hakra_fbnet
+.ends netcopy
+xnet vinp vinn xdut.sump xdut.sumn outp outn xdut.rstb ib vdd netcopy
 
 * gigaohm nodes: a gmin of 1e-12 would carry as much as the leakage
 .option gmin=1e-15
+.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm}
 
 .control
-save all @n.xdut.xcore.xm1.nsg13_lv_nmos[igs] @n.xdut.xcore.xm1.nsg13_lv_nmos[igd] @n.xdut.xcore.xm2.nsg13_lv_nmos[igs] @n.xdut.xcore.xm2.nsg13_lv_nmos[igd]
 op
-* input pair gate current, into the gate
-let igp = @n.xdut.xcore.xm1.nsg13_lv_nmos[igs]+@n.xdut.xcore.xm1.nsg13_lv_nmos[igd]
-let ign = @n.xdut.xcore.xm2.nsg13_lv_nmos[igs]+@n.xdut.xcore.xm2.nsg13_lv_nmos[igd]
+* the core may be the extracted netlist, whose devices are renumbered: the input pair's gate current is read
+* by current balance, as the whole network's current into each summing node (the core draws nothing else there)
+let igp = -i(v.xnet.vamp)
+let ign = -i(v.xnet.vamn)
+
 * voltage across each pair
 let vap = v(outn)-v(xdut.sump)
 let van = v(outp)-v(xdut.sumn)
-* small-signal resistance from +-1 mV on the summing node
-let rp = 2m/(i(v.xcu.vamp)-i(v.xcd.vamp))
-let rn = 2m/(i(v.xcu.vamn)-i(v.xcd.vamn))
+
+* small-signal resistance of the pair alone from +-1 mV on the summing node
+let rp = 2m/(i(v.xpu.vam)-i(v.xpd.vam))
+let rn = 2m/(i(v.xnu.vam)-i(v.xnd.vam))
+
 * current change with the output 150 mV above and below its operating point
-let hp = abs(i(v.xch.vamp)-i(v.xc0.vamp))
-let lp = abs(i(v.xcl.vamp)-i(v.xc0.vamp))
-let hn = abs(i(v.xch.vamn)-i(v.xc0.vamn))
-let ln = abs(i(v.xcl.vamn)-i(v.xc0.vamn))
-* network current into each summing node against the gate current: zero at a true operating point
-let kp = i(v.xc0.vamp)+igp
-let kn = i(v.xc0.vamn)+ign
+let hp = abs(i(v.xph.vam)-i(v.xp0.vam))
+let lp = abs(i(v.xpl.vam)-i(v.xp0.vam))
+let hn = abs(i(v.xnh.vam)-i(v.xn0.vam))
+let ln = abs(i(v.xnl.vam)-i(v.xn0.vam))
+
+* the pair carries what everything else puts into the summing node: gate current less the injector
+let inetp = i(v.xp0.vam)
+let inetn = i(v.xn0.vam)
+
 let r_mohm = min(rp, rn)/1e6
 let v_across_mv = max(abs(vap), abs(van))*1e3
 let i_gate_pa = max(igp, ign)*1e12
+let i_net_pa = max(abs(inetp), abs(inetn))*1e12
 let i150_pa = max(max(hp, lp), max(hn, ln))*1e12
-let kcl_pa = max(abs(kp), abs(kn))*1e12
-print r_mohm v_across_mv i_gate_pa i150_pa kcl_pa
+print r_mohm v_across_mv i_gate_pa i_net_pa i150_pa
 .endc

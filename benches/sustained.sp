@@ -23,20 +23,24 @@ cl2 outn 0 2p
 * two copies' currents equals the idle current. Copies h and l hold the outputs 150 mV above and below the
 * idle point and both summing nodes at the idle point plus the swept shift; copy 0 is idle.
 vshift shift 0 0
-.subckt sigcopy ip in sp sn op on vdd shift dout=0 gain=1
+.subckt sigcopy ip in sp sn op on vdd shift rstb ib dout=0 gain=1
 evip ip2 0 ip 0 1
 evin in2 0 in 0 1
 esp sp2 0 value={v(sp)+gain*v(shift)}
 esn sn2 0 value={v(sn)+gain*v(shift)}
 eop op2 0 value={v(op)+dout}
 eon on2 0 value={v(on)+dout}
+erstb rstb2 0 rstb 0 1
+eib ib2 0 ib 0 1
 vamp sp2 sp3 0
 vamn sn2 sn3 0
-xc ip2 in2 sp3 sn3 op2 on2 vdd 0 hakra_fbnet
+* the copy's own 1 uA sink, as in the bias block
+xsink ipr ib2 0 0 sg13_lv_nmos w=1u l=1u ng=1
+xc ip2 in2 sp3 sn3 op2 on2 vdd 0 ipr rstb2 hakra_fbnet
 .ends sigcopy
-xc0 vinp vinn xdut.sump xdut.sumn outp outn vdd shift sigcopy dout=0 gain=0
-xch vinp vinn xdut.sump xdut.sumn outp outn vdd shift sigcopy dout=0.15
-xcl vinp vinn xdut.sump xdut.sumn outp outn vdd shift sigcopy dout=-0.15
+xc0 vinp vinn xdut.sump xdut.sumn outp outn vdd shift xdut.rstb ib sigcopy dout=0 gain=0
+xch vinp vinn xdut.sump xdut.sumn outp outn vdd shift xdut.rstb ib sigcopy dout=0.15
+xcl vinp vinn xdut.sump xdut.sumn outp outn vdd shift xdut.rstb ib sigcopy dout=-0.15
 
 * gigaohm nodes: a gmin of 1e-12 would carry as much as the leakage
 .option gmin=1e-15

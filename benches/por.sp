@@ -1,0 +1,69 @@
+* HAKRA power-on pulse alone, from a 1 us and a 100 us ramp of VDD
+.include ../spice/hakra_por.spice
+
+* the ramp time is a parameter: the second transient alters it to 100 us
+.param tramp=1u
+vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+xpor vdd 0 rst rstb hakra_por
+
+* load: the two power-on switches of the feedback network (gate on rst, source on rstb), their gate lines,
+* and a few fF of wiring on each output
+xs1 g1 rst rstb 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs2 g2 rst rstb 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+cg1 g1 0 20f
+cg2 g2 0 20f
+cw1 rst 0 5f
+cw2 rstb 0 5f
+
+.option gmin=1e-15
+
+.control
+save vdd rst rstb vdd#branch
+
+* DC operating point at the final VDD: it must be the released state
+op
+let rst_op_v = v(rst)
+let rstb_op_v = v(rstb)
+print rst_op_v rstb_op_v
+let i_static_ua = -i(vdd)*1e6
+print i_static_ua
+
+* release: rst falls through VDD/2; held: rst above 0.8 VDD from VDD = 0.5 V until it starts to fall.
+* A failed meas (rst never released) leaves the figures undefined and the prints fail.
+tran 1n 20u 0 10n
+let d = v(rst)-0.5*v(vdd)
+let h = v(rst)-0.8*v(vdd)
+meas tran vfin find v(vdd) at=19.9u
+let v90 = 0.9*vfin
+set v90 = "$&v90"
+meas tran t90 when v(vdd)=$v90 rise=1
+meas tran t05 when v(vdd)=0.5 rise=1
+meas tran t_rel when d=0 fall=1 from=t05
+meas tran t_h when h=0 fall=1 from=t05
+meas tran h05 find h at=t05
+meas tran vdd_rel find v(vdd) at=t_rel
+meas tran rst_after max v(rst) from='t_rel+0.1u' to=20u
+let release_us_1us = (t_rel-t90)*1e6
+let vdd_release_v_1us = vdd_rel
+let pulse_ok_1us = (h05 gt 0) and (t_rel-t_h lt 50e-9)
+let rst_after_v_1us = rst_after
+print release_us_1us vdd_release_v_1us pulse_ok_1us rst_after_v_1us
+
+alterparam tramp=100u
+reset
+tran 10n 200u 0 100n
+let d = v(rst)-0.5*v(vdd)
+let h = v(rst)-0.8*v(vdd)
+meas tran t90 when v(vdd)=$v90 rise=1
+meas tran t05 when v(vdd)=0.5 rise=1
+meas tran t_rel when d=0 fall=1 from=t05
+meas tran t_h when h=0 fall=1 from=t05
+meas tran h05 find h at=t05
+meas tran vdd_rel find v(vdd) at=t_rel
+meas tran rst_after max v(rst) from='t_rel+1u' to=200u
+let release_us_100us = (t_rel-t90)*1e6
+let vdd_release_v_100us = vdd_rel
+let pulse_ok_100us = (h05 gt 0) and (t_rel-t_h lt 50e-9)
+let rst_after_v_100us = rst_after
+print release_us_100us vdd_release_v_100us pulse_ok_100us rst_after_v_100us
+.endc
