@@ -3,7 +3,7 @@
 CONFIG := signoff/hakra.toml
 PYTHON ?= python3
 
-.PHONY: step test signoff pytest rules corners clean gds layout_png
+.PHONY: step test signoff pytest rules corners crossings clean gds layout_png
 
 # step at typical, with its plot
 step:
@@ -29,6 +29,10 @@ signoff: build/gds/hakra_core.gds
 # one bench at every corner, for example: make corners BENCH=openloop
 corners:
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do signoff sim $(CONFIG) $(BENCH) --corner $$corner; done
+
+# each block's shortest bench at the crossings of the ranges, outside CI, on the schematic; writes doc/crossings.md
+crossings:
+	$(PYTHON) tools/crossings.py --jobs 4
 
 # the core's layout: Magic draws it from the kit's generators, then EXTBlock is added
 PDK_ROOT ?= /opt/pdk

@@ -27,6 +27,8 @@ cl1 outp 0 2p
 cl2 outn 0 2p
 
 .nodeset v(sump)={vcm+cmshift} v(sumn)={vcm+cmshift}
+* picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage
+.option gmin=1e-15
 .control
 save outp outn vdd
 tran 0.05n 222n 0 0.1n

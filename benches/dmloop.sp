@@ -27,6 +27,8 @@ cl2 outn 0 2p
 .nodeset v(sump)={vcm} v(sumn)={vcm} v(outp)={vcm} v(outn)={vcm}
 
 * operating point
+* picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage
+.option gmin=1e-15
 .control
 set num_threads=1
 op

@@ -18,6 +18,8 @@ cl1 outp 0 2p
 cl2 outn 0 2p
 
 .nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm}
+* picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage
+.option gmin=1e-15
 .control
 save outp outn
 tran 0.1n 502n 0 0.2n

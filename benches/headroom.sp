@@ -34,6 +34,8 @@ eds da 0 xdut.xcore.sa 0 1
 xrs da outn 0 0 sg13_lv_nmos w=2u l=3u ng=1
 
 .nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm}
+* picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage
+.option gmin=1e-15
 .control
 * node voltages 200 ns after the step
 save outp outn xdut.xcore.tail xdut.xcore.d1p xdut.xcore.foldp

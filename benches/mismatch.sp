@@ -18,12 +18,16 @@ cl1 outp 0 2p
 cl2 outn 0 2p
 
 .nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm}
+* picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage
+.option gmin=1e-15
 .control
 save outp outn vdd
 op
 let vocm_err_mv = 1000*((v(outp)+v(outn))/2-0.614*v(vdd))
-let i_tail_ua = 1e6*@n.xdut.xcore.xm0.nsg13_lv_nmos[ids]
-print vocm_err_mv i_tail_ua
+* differential output offset at idle (the specification sets no limit; printed for the datasheet)
+let vod_offset_mv = 1000*(v(outp)-v(outn))
+* the branch currents are read by opcheck: the extracted core's devices are renumbered
+print vocm_err_mv vod_offset_mv
 
 * ripple on vdd: differential output
 alter @vdd[acmag] = 1

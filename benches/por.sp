@@ -6,10 +6,12 @@
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 xpor vdd 0 rst rstb hakra_por
 
-* load: the two power-on switches of the feedback network (gate on rst, source on rstb), their gate lines,
-* and a few fF of wiring on each output
-xs1 g1 rst rstb 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs2 g2 rst rstb 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+* load: the two power-on switches of the feedback network (PMOS, gate on rstb, between a summing node and its
+* output, well on VDD), and a few fF of wiring on each output
+xs1 g1 rstb o1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+xs2 g2 rstb o2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+bo1 o1 0 v={0.614*v(vdd)}
+bo2 o2 0 v={0.614*v(vdd)}
 cg1 g1 0 20f
 cg2 g2 0 20f
 cw1 rst 0 5f

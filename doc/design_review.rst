@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design. The revised core (cascoded input pair, bias block, finger width) was reviewed
 again, from the specification and a description of the revision, while its first cut was being tuned. A further set of cases was worked from the plan and the specification. Each
 finding is listed with its failing case, severity, the fix or the reason for none, the test or run that covers it,
-and its status after the last ``signoff run`` on the schematic.
+and its status after the last ``signoff run`` (extracted core).
 
 Review of the plan
 ------------------
@@ -24,20 +24,20 @@ Review of the plan
      - serious
      - Triode sense and reference pairs degenerate the two branches of a small error amplifier with its own DC gain.
      - ``mismatch`` bench: ``output_cm`` over 20 samples at every corner; the bench prints the tail current.
-     - met: -16.3 to +11.2 mV
+     - met on the extracted core except one sample: -21.5 to +31.7 mV (ff_cold sample 19), listed
    * - DR-2
      - ``vbn`` is a second pole in the CM loop; 33-40 deg.
      - serious
      - Equal CM-only caps from ``vbn`` to both outputs, now 0.8 pF each.
      - ``cmloop`` bench: ``pm_cmfb`` at every corner.
-     - met: 57.6 deg worst (ss_hot)
+     - met: 65.5 deg worst (ss_hot), extracted core
    * - DR-3
      - Top stack at ss_hot: two PMOS need 0.31-0.33 V, 0.29 V is left at 0.85 V output; gain collapses.
      - serious
      - PMOS cascodes in weak inversion, sources' VSD cut to about 0.17 V. Not enough at ss_hot; gain boosting of the
        PMOS cascodes is the planned fix.
      - ``step``, ``fullscale`` and ``headroom`` at every corner.
-     - open: gain 7.836 and function 7.849 at ss_hot
+     - met: gain 7.965 at ss_hot with boosted cascodes, extracted core
    * - DR-4
      - Summing node: pseudo-resistor drops 100x with temperature; gate current pulls the node down.
      - serious
@@ -45,14 +45,14 @@ Review of the plan
        still exceeds what the pair can carry at 530 Mohm at the fast corners.
      - ``pseudores`` bench in the closed stage at every corner: ``r_mohm``, ``v_across_mv``, ``i_gate_pa``,
        ``i150_pa``; ``settling`` at ff corners.
-     - open: 119 Mohm at ff_cold, 351 Mohm at ff_hot
+     - met: 1576 Mohm worst (ff_cold); net current 1.2-10.1 pA
    * - DR-5
      - DC gain limited by the fold node; 66 dB at tt gives under 62 dB hot.
      - serious
      - Cascoded input pair, L = 2 um NMOS cascodes, weak-inversion PMOS cascodes.
      - ``openloop`` bench: ``a0_db`` at every corner, with ``r_up_kohm`` and ``r_dn_kohm`` from the devices'
        operating points.
-     - open: 59.3 dB at ss_hot (R_up 382 kohm, R_dn 423 kohm); 64.6 to 68.8 dB elsewhere (tt: 534 and 932 kohm)
+     - met: 69.8 dB worst (ss_hot), extracted core
    * - DR-6
      - Single voltage injection reads 4-7 deg high.
      - serious
@@ -96,13 +96,13 @@ Review of the revised core
      - serious
      - Sink and source VDS rebalanced; the ss_hot corner still misses. Gain boosting is the planned fix.
      - ``openloop`` at every corner.
-     - open at ss_hot (59.3 dB); ff_hot 64.6 dB
+     - met: 69.8 dB at ss_hot, 70.9 dB at ff_hot
    * - CR-2
      - Top PMOS cascode does not fit at 1.14 V and 125 C at the top of full scale.
      - serious
      - As DR-3.
      - ``headroom`` at any corner; ``step`` and ``fullscale`` at ss_hot.
-     - open at ss_hot
+     - met: gain 7.965 at ss_hot; top cascode margin -10 mV at ss_cold (stretch row, by design)
    * - CR-3
      - Input pair gate leakage 27 pA at tt and up to 94 pA at ff_hot, not 10-15 pA; the pseudo-resistor budget cannot
        hold at ff.
@@ -110,20 +110,20 @@ Review of the revised core
      - Leakage measured in the closed stage (28 and 117 pA); the pair's gate area is to be cut or its current
        cancelled.
      - ``pseudores`` prints ``i_gate_pa`` at every corner.
-     - open
+     - met: 13 um2 per side (2.6-35 pA) and a PMOS injector; net 1.2-10.1 pA
    * - CR-4
      - Output CM limit fails at ff, -40 C with 10/2 um branch devices (sigma 19 mV).
      - serious
      - Branch devices 40/4 um, sense and reference devices 2/3 um (about 0.09 V on the sense node), PMOS mirror
        80/2 um and cascoded.
      - ``mismatch``: ``output_cm`` at every corner.
-     - met: -16.3 mV worst (ff_hot)
+     - met except one sample at ff_cold (31.7 mV), listed
    * - CR-5
      - Summing nodes cannot settle within the 10 us start-up: 1.55 ms small-signal time constant.
      - serious
      - A power-up precharge of the summing nodes; not built.
      - ``startup`` bench starts with the source CM already up; own row ``gain_after_startup``.
-     - open
+     - met: power-on reset; ready 0.12-1.65 us
    * - CR-6
      - Load per side is about 2.8 pF with the CM caps, not 2.45 pF.
      - minor
@@ -150,7 +150,7 @@ Cases worked from the plan and the specification
      - serious
      - Held: at 10 us a 37.5 mV step gives a gain of -0.02 to 4.9. A power-up precharge is needed.
      - ``startup`` with the source CM up from t = 0; own row ``gain_after_startup``.
-     - open (listed)
+     - met: gain_after_startup 7.964-7.982
    * - SC-2
      - A sustained full-scale signal pulls the summing nodes down by about 130 mV.
      - serious
@@ -158,7 +158,7 @@ Cases worked from the plan and the specification
        three. Needs a near-linear pair and far less net leakage.
      - ``sustained`` bench (copies of the network at +-150 mV on the stage's operating point), own row
        ``sustained_shift``.
-     - open (listed)
+     - open: 70.6 mV at ss_hot after three attempts (doc/attempts/), listed
    * - SC-3
      - Top headroom has no allowance for a +30 mV output CM error.
      - serious
@@ -166,17 +166,7 @@ Cases worked from the plan and the specification
        corners the shift costs at most 0.016 and the gain stays inside the limit. The top budget is to be redone with
        the gain-boosted cascode.
      - ``cmshift`` bench (30 mV in series with ``vcmref``), own row ``gain_cm_shifted`` at -30 and +30 mV.
-     - open (listed)
-
-Review of the first cut
------------------------
-
-The first cut's netlists and benches were read, and single benches were run at the corners and at the crossing
-fast, 125 C, 1.14 V.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 30 8 28 16 12
+     - met: 7.904 at ss_hot with +30 mV
 
    * - Id
      - Failing case
@@ -191,13 +181,13 @@ fast, 125 C, 1.14 V.
      - The CMFB now drives part of the PMOS sources at the fold nodes, where the error amplifier's output sits at
        the level of its own PMOS mirror; the sinks are fixed. CM crossover 4-8 MHz with 61-78 deg.
      - ``step`` prints ``cm_dev_mv``; ``cmloop`` prints ``ugf_mhz``; ``settling`` at ss_hot.
-     - see the README
+     - met: settling 52.1 ns at ss_hot; CM crossover 5-10 MHz
    * - RV-2
      - ff, 1.14 V, 125 C: A0 60.5 dB, step gain 7.870, sinks 2.5 mV into triode.
      - serious
      - Boosted PMOS cascodes; sinks at W/L 40.
      - Own rows ``gain_ff_low_supply``, ``dc_gain_ff_low_supply`` and ``settling_ff_low_supply``.
-     - see the README
+     - met: gain 7.961, 69.5 dB, 52.2 ns at ff, 1.14 V, 125 C
    * - RV-3
      - XMBC in triode at every hot corner (44 mV against 174 mV VDSAT at ff_hot); CM loop gain 51 dB; -10 mV CM
        error.
@@ -206,42 +196,32 @@ fast, 125 C, 1.14 V.
        branch cascodes keep their VDS.
      - ``opcheck`` (replicas of every signal-path and CMFB device on the core's node voltages), own row
        ``idle_saturation_margin`` >= 30 mV; it prints the branch currents.
-     - see the README
+     - met: 37.8 mV worst (ff_hot); two crossings miss (7.0 and 29.3 mV), listed
    * - RV-4
      - ``pseudores`` reads the node's whole self-conductance; the closed-stage high-pass corner is 4.7 kHz at ff_cold.
      - serious
      - ``r_mohm`` is the pair's own resistance; the closed-stage corner is measured.
      - ``pseudores``; ``highpass`` bench and its row.
-     - see the README
+     - met: 53-282 Hz
    * - RV-5
      - References at other VDS than their mirrors: 21-25 uA for 20 uA, tail 641-926 uA.
      - serious
      - The PMOS references see the fold nodes' VSD through a cascode on vbpc; their NMOS feeds are cascoded; L = 1 um
        NMOS units; the master's VDS is brought near the tail's by a small series resistor.
      - ``opcheck`` prints ``i_tail_ua``, ``i_source_ua``, ``i_cmfb_source_ua``, ``i_output_ua`` at every corner.
-     - see the README
+     - met: tail 0.73-1.14 mA printed by opcheck
    * - RV-6
      - DM crossover 16 MHz at ss_hot; 1.23 of 3 mA used; 0.8 pF CM caps on each output.
      - serious
      - Tail 1.0 mA with a 13 um2 pair; DM crossover 30-43 MHz.
      - ``dmloop``; ``settling`` at every corner and crossing.
-     - see the README
+     - met: settling 32.5-52.1 ns; DM crossover 28-37 MHz
    * - RV-7
      - Pseudo-resistor current at 150 mV spreads 28-464 pA; ff_cold output drifts 0.14 % from 60 to 200 ns.
      - serious
      - Pseudo-resistor bias from the bench current (``ipr``).
      - ``pseudores`` at every corner, ``settling`` at ff_cold, ``sustained_shift``.
-     - see the README
-
-Review of revision 3
---------------------
-
-The revised plan (doc/architecture.md) was reviewed from the specification and the plan alone, with hand
-calculation and single-device runs on the kit's models, before the revision was built.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 30 8 28 16 12
+     - met: 22-60 pA at 150 mV; settling 32.5 ns at ff_cold; sustained_shift open, listed
 
    * - Id
      - Failing case
@@ -255,19 +235,19 @@ calculation and single-device runs on the kit's models, before the revision was 
      - serious
      - The CMFB drives PMOS sources in parallel with the fixed ones (65-170 uA over the corners); all sinks are fixed.
      - ``opcheck`` prints ``i_cmfb_source_ua``; ``output_cm`` over mismatch.
-     - see the README
+     - met: CMFB sources 42-192 uA over the corners (schematic opcheck)
    * - RR-2
      - vbic = vcm + 0.2 V leaves the input device 4-8 mV of margin at 125 C.
      - minor
      - vbic 0.25 V above the tail (17 kohm, 11 uA).
      - ``opcheck``.
-     - see the README
+     - met: input pair 37.8 mV or more at idle
    * - RR-3
      - The tail cannot have 50 mV of margin at ss_cold (136 mV available); 20 mV at ss_hot with 800/1 um.
      - minor
      - Tail 1000/1 um at 1.0 mA; the margin is held to the 30 mV row.
      - ``opcheck``; stretch row ``tail_headroom``.
-     - see the README
+     - met: tail 1280/1 um, 38.7 mV at ss_cold
    * - RR-4
      - M3 near triode at 125 C with 0.18 V of VSD; the top of full scale cannot hold M3 and M5 both saturated at
        1.14 V and 125 C.
@@ -275,36 +255,82 @@ calculation and single-device runs on the kit's models, before the revision was 
      - M3 at W/L 67 per unit; fold reference 8 kohm x 20 uA; M5 runs in triode at the top of full scale and the
        booster holds the fold node.
      - ``gain``, ``gain_cm_shifted`` at ss_hot; ``opcheck``.
-     - see the README
+     - met: gain 7.965 at ss_hot; crossing ss, 125 C, bcs misses the idle margin (7.0 mV), listed
    * - RR-5
      - R_up at the top of full scale with a 30-40 dB booster is 0.16-0.5 Mohm at ss, 125 C, not 5 Mohm.
      - minor
      - Budget corrected; the gain rows are simulated at 0.85 V and, with the output CM 30 mV high, at 0.88 V.
      - ``gain``, ``gain_cm_shifted``.
-     - see the README
+     - met: gain_cm_shifted 7.904 worst
    * - RR-6
      - Input-pair gm is 7.5 mS at tt, not 10 mS.
      - minor
      - Noted; A0 simulated 68-72 dB over the corners.
      - ``openloop``.
-     - see the README
+     - noted: A0 69.8-72.9 dB
    * - RR-7
      - The booster's PMOS tail is out of saturation at 125 C with a wide follower.
      - minor
      - Followers 0.5/1 um (about 0.53 V of shift).
      - ``opcheck``.
-     - see the README
+     - met: booster margin 60.3 deg or more
    * - RR-8
      - 12 um2 of input gate leaks 59-63 pA at ff, 125 C; a VDD-gated injector does not track it (cold/hot 0.22
        against 0.75, +64 % from 1.14 to 1.26 V).
      - serious
      - See the feedback network; the net current into each summing node is printed.
      - ``pseudores`` prints ``i_net_pa``.
-     - see the README
+     - met: PMOS gate injector, net 1.2-10.1 pA
    * - RR-9
      - A 1-5 us power-on pulse that starts when its devices conduct ends before a 100 us VDD ramp has brought the
        core up.
      - serious
      - The pulse is released only above about 1.0 V of VDD, then self-timed.
      - ``por`` bench at VDD ramps of 1 us and 100 us.
-     - see the README
+     - met: release above 0.80 V on a 100 us ramp; gain_after_slow_startup met
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - Status
+   * - RA-1
+     - 100 us VDD ramp at ss, -40 C: below about 0.95 V neither the reset switch nor the pair conducts, and a summing
+       node released at 0.94 V with a fixed input CM lags 191 mV at 100 us, recovering at 12.5 mV/ms.
+     - serious
+     - In the stage the pulse at ss, -40 C releases at VDD 1.13 V, and the reset switch ties each summing node to
+       its output until then. The whole stage is simulated on the 100 us ramp.
+     - Own row ``gain_after_slow_startup`` (``startup`` with ``tramp`` = 100 us) at every corner.
+     - met: gain_after_slow_startup 7.962-7.980
+   * - RA-2
+     - The detector's trip follows rhigh against rppd: 1 + Rh/Rl moves -30 % to +29 % over the resistor corners and
+       temperature, so a 0.90 V trip could reach 1.16 V (no release at 1.14 V) or 0.63 V.
+     - serious
+     - The detector's own current also follows rhigh and cancels most of it (doc/failures.md): simulated release
+       on the 100 us ramp at 0.80 V (ff, 125 C) to 1.135 V (ss, -40 C, where the trip is about 1.08 V) over the five
+       corners and the four crossings. The sf and fs corners and the trip's mismatch are not simulated.
+     - ``por`` bench, rows ``por_release_1us``, ``por_held_*``, ``por_release_vdd_100us``; crossings.
+     - open in part: ``por_trip_sf_fs_mismatch`` in signoff/pending
+   * - RA-3
+     - The injector's current rises with temperature while the pair's falls, and p+ junctions on the node leak at
+       125 C: the summing node sits 52-121 mV above the output CM at 125 C in the reviewer's deck.
+     - minor
+     - In the stage the pair carries 0.6 to 13 pA net, and the summing node sits 15 to 50 mV from its output at
+       125 C (pseudores ``v_across_mv``); the input pair and tail keep at least 30 mV of saturation margin there.
+     - ``pseudores``; ``opcheck`` (``idle_saturation_margin``); gain rows at every corner.
+     - degrades: 51-59 mV at 125 C; margins and gain rows met
+   * - RA-4
+     - A 10 % difference in replica current between the sides moves the summing-node drop by 11-14 mV at 125 C:
+       an estimated 35 mV of differential output offset at 3 sigma.
+     - minor
+     - The specification sets no offset limit; the offset over the 20 fixed-seed samples is printed.
+     - ``mismatch`` prints ``vod_offset_mv`` at every corner.
+     - printed: -53 to +81 mV at ss_hot, listed (differential_offset_hot)
+   * - RA-5
+     - 0.15/20 um sink devices are outside the model's fitted L range (0.13 to 10 um).
+     - minor
+     - Every device now has L of 10 um or less: sink line 0.15/10 um, start-up trickle 0.15/10 um, the power-on
+       detector two 0.5/9 um in series.
+     - netlists.
+     - done

@@ -11,7 +11,7 @@
 #   N1  CMFB cascodes XMAC/XMBC | input cascodes XM1C/XM2C | NMOS cascodes XM7/XM8
 #   N3  CMFB sense/reference XMQ*/XMS*/XMR* | XMX3 | booster n NMOS | booster p NMOS
 #   N2  CMFB branches XMA/XMB/XMQ0 | input pair XM1/XM2 | sinks XM9/XM10
-#   N4, N5  tail XM0, two units of 25 fingers in each row; XCQ on their left
+#   N4, N5  tail XM0, two units of 32 fingers in each row; XCQ on their left
 #   R   XRQ and XRX, horizontal
 # Right of P2 and N1: XCC1 and XCC2.
 #
@@ -245,7 +245,7 @@ set xVdd -5.0        ;# vdd rail (Metal3, 2 um)
 set xTie -6.0        ;# tie strips start here (left of the rails)
 
 #------------------------------------------------------------------
-# P1: XM3 (A) / XM4 (B) 10 units of 5 fingers each, common centroid, XM3C (C) / XM4C (E)
+# P1: XM3 (A) / XM4 (B) 10 units of 5 fingers each (9.2 um), common centroid, XM3C (C) / XM4C (E)
 # 2 units of 8 in the middle: D ABABABABAB CEEC BABABABABA D
 #------------------------------------------------------------------
 set p1 [list {DP1a 1 0.3 vdd vdd vdd}]
@@ -254,8 +254,8 @@ set n 0
 foreach t $seq {
     incr n
     switch $t {
-        A { lappend p1 [list P1_$n 5 0.3 foldn vbp vdd] }
-        B { lappend p1 [list P1_$n 5 0.3 foldp vbp vdd] }
+        A { lappend p1 [list P1_$n 5 0.3 foldn vbp vdd 9.2] }
+        B { lappend p1 [list P1_$n 5 0.3 foldp vbp vdd 9.2] }
         C { lappend p1 [list P1_$n 8 0.3 foldn vcmfb vdd] }
         E { lappend p1 [list P1_$n 8 0.3 foldp vcmfb vdd] }
     }
@@ -342,11 +342,11 @@ set in_units {DINa IN1 IN2 IN3 IN4 DINb}
 set sk_units {DSKa SK1 SK2 SK3 SK4 DSKb}
 
 #------------------------------------------------------------------
-# N4, N5: tail, 4 units of 25 fingers (w 10, l 1)
+# N4, N5: tail, 4 units of 32 fingers (w 10, l 1)
 #------------------------------------------------------------------
 set xT0 31.0
-mos_row sg13_lv_nmos 10 $yN4 $xT0 {{DT4a 1 1 vss vss vss} {T1 25 1 tail vtail vss} {T2 25 1 tail vtail vss} {DT4b 1 1 vss vss vss}}
-set xTend [mos_row sg13_lv_nmos 10 $yN5 $xT0 {{DT5a 1 1 vss vss vss} {T3 25 1 tail vtail vss} {T4 25 1 tail vtail vss} {DT5b 1 1 vss vss vss}}]
+mos_row sg13_lv_nmos 10 $yN4 $xT0 {{DT4a 1 1 vss vss vss} {T1 32 1 tail vtail vss} {T2 32 1 tail vtail vss} {DT4b 1 1 vss vss vss}}
+set xTend [mos_row sg13_lv_nmos 10 $yN5 $xT0 {{DT5a 1 1 vss vss vss} {T3 32 1 tail vtail vss} {T4 32 1 tail vtail vss} {DT5b 1 1 vss vss vss}}]
 
 #------------------------------------------------------------------
 # Spine positions
@@ -364,7 +364,7 @@ set xLsr 54.0; set xLsn 49.55; set xLsp 74.15
 set xVxr [col_x XMX3 1]
 set xQg 1.0;  set xQg2 11.0
 set xSkVss 97.0
-set xXrx2 [expr {$xVxr + 67 + 0.48}]   ;# XRX tail end
+set xXrx2 [expr {$xVxr + 68 + 0.48}]   ;# XRX tail end
 
 #------------------------------------------------------------------
 # Ties and wells
@@ -581,7 +581,7 @@ foreach {row us gt} [list $yN4 {T1 T2} $gtN4 $yN5 {T3 T4} $gtN5] {
     net_bus vss [expr {$row - 2.2}] 1.6 $us s [list [expr {$xVss - 0.6}] [uget $b xc]] 1.2
     foreach u [list $a $b] { via1 vss [uget $u xc] [expr {$row - 2.2}] 1.2 }
     via2 vss $xVss [expr {$row - 2.2}]
-    gate_track vtail [lindex $gt 0] $us
+    gate_track vtail [lindex $gt 0] $us [list $xVt]
 }
 
 #------------------------------------------------------------------
@@ -680,7 +680,7 @@ proc resistor {name l x_left net_left net_right y} {
     return [list $x_left $x_right]
 }
 set xIcm [lindex [resistor XRQ 31.8 $xQg qg icmfb $yR] 1]
-set xx2 [lindex [resistor XRX 67 $xVxr vxr tail $yR] 1]
+set xx2 [lindex [resistor XRX 68 $xVxr vxr tail $yR] 1]
 spine qg $xQg [list $yR [lindex $gtN2 0]]
 spine icmfb $xIcm [list $yR [lindex $gtN1 0]]
 net_bus icmfb [lindex $gtN1 0] 0.4 {} d [list $xIcm [uget CA2 xc]]

@@ -1,16 +1,17 @@
 * HAKRA bias: cascode mirrors from the 20 uA bench current
 .subckt hakra_bias vdd vss ibias vbp vbpc vbn0 vbnc vfref icmfb ipr
 
-* master NMOS reference, one tail unit; ibias is also the tail's gate line
+* master NMOS reference, one tail unit (1/50 of the tail's 1280 um); ibias is also the tail's gate line;
+* every NMOS copy on ibias is drawn at the same density (25.6 um per 20 uA)
 * the series resistor takes 30 mV off its VDS, so it sits near the tail's 0.2 to 0.35 V over the corners
-XMNI nmi ibias vss vss sg13_lv_nmos w=20u l=1u ng=2
+XMNI nmi ibias vss vss sg13_lv_nmos w=25.6u l=1u ng=2
 XRT ibias nmi vss rppd w=1u l=5.8u b=0
 
 * fold reference: 20 uA x 8 kohm below vdd; the boosters hold the fold nodes here
 XRF vdd vfref vss rppd w=1u l=31u b=0
 * PMOS cascode gate: a diode matched to the reference cascode, below vfref, so the PMOS references see the fold nodes' VSD
 XMPD vbpc vbpc vfref vdd sg13_lv_pmos w=20u l=0.3u ng=2
-XNPD vbpc ibias vss vss sg13_lv_nmos w=20u l=1u ng=2
+XNPD vbpc ibias vss vss sg13_lv_nmos w=25.6u l=1u ng=2
 
 * PMOS reference, 1.1 units of the sources, so the fixed sources carry 25/1.1 x 20 uA = 455 uA
 * (W/L 67 per 20 uA, weak inversion); cascoded on vbpc
@@ -18,14 +19,14 @@ XMPR npr vbp vdd vdd sg13_lv_pmos w=22u l=0.3u ng=2
 XMPRC vbp vbpc npr vdd sg13_lv_pmos w=22u l=0.3u ng=2
 * its NMOS feed is cascoded on vbnc, which puts it near the master's VDS
 XNPRC vbp vbnc npr2 vss sg13_lv_nmos w=10u l=0.5u ng=1
-XNPR npr2 ibias vss vss sg13_lv_nmos w=20u l=1u ng=2
+XNPR npr2 ibias vss vss sg13_lv_nmos w=25.6u l=1u ng=2
 
 * NMOS cascode gate: Vgs of a diode plus 20 uA x 14.5 kohm, which leaves the sinks about 0.3 V
 XMP2 vbnc vbp vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2
 XRNC vbnc nd2 vss rppd w=1u l=56u b=0
 XMN2 nd2 nd2 vss vss sg13_lv_nmos w=6.4u l=1u ng=1
-* start-up trickle, about 0.2 uA: without it the loop through vbnc and vbp can rest at zero current
-XMSU vbnc vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1
+* start-up trickle, about 0.4 uA (L = 10 um, the model's longest): without it the loop through vbnc and vbp can rest at zero current
+XMSU vbnc vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
 
 * sink reference, 1/6.5 of the sinks (130 uA in the output branches); 2.5 kohm in series brings its VDS toward the sinks'
 XMP5 np5 vbp vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2
@@ -38,7 +39,7 @@ XMP3 np3 vbp vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2
 XMP3C icmfb vbpc np3 vdd sg13_lv_pmos w=20u l=0.3u ng=2
 
 * 1 uA sink for the pseudo-resistor bias, 1/20 of a unit
-XNIP ipr ibias vss vss sg13_lv_nmos w=1u l=1u ng=1
+XNIP ipr ibias vss vss sg13_lv_nmos w=1.28u l=1u ng=1
 
 * decoupling: PMOS lines to vdd, NMOS lines to vss; long L for low gate leakage
 XDP1 vdd vbp vdd vdd sg13_lv_pmos w=40u l=10u ng=4

@@ -16,14 +16,14 @@ XFP nfd nfd vdd vdd sg13_lv_pmos w=2u l=1u ng=2
 XDP copy nfd vdd vdd sg13_lv_pmos w=2u l=1u ng=2
 XD copy copy shift vss sg13_lv_nmos w=0.5u l=1u ng=1
 * 100 nA sink for follower and diode: ten fingers of the sink-line device
-XZ shift nline vss vss sg13_lv_nmos w=1.5u l=20u ng=10
+XZ shift nline vss vss sg13_lv_nmos w=1.5u l=10u ng=10
 
 * replica: 250 fingers of the pair device as a diode from copy, 10 nA, 40 pA a finger, so the pair carries
 * at most about 40 pA (about 1.3 Gohm at zero bias, tt); bulk on VDD as the pair's
 XR gate gate copy vdd sg13_lv_pmos w=37.5u l=10u ng=250
-* 10 nA: one finger of the sink line, L = 20 um so that its long channel keeps the copy within 20 % at
+* 10 nA: one finger of the sink line, L = 10 um (the model's longest) so that its long channel keeps the copy within 25 % at
 * fast and hot, where the diode has 0.1 V and this device 0.7 V
-XK gate nline vss vss sg13_lv_nmos w=0.15u l=20u ng=1
+XK gate nline vss vss sg13_lv_nmos w=0.15u l=10u ng=1
 
 * power-on switch: ties the summing node to its output while rstb is low, so that the stage starts as a
 * unity-gain buffer at the output common mode (about 10 uA on, 3 pF in well under 1 us). Released, its gate is
@@ -66,10 +66,10 @@ XCFN sumn outp cap_cmim w=14.1u l=14.1u
 * bias line from the 1 uA of ipr
 * ipr diode: 20 fingers, so a one-finger copy is a unit of 50 nA
 XPL ipr ipr vdd vdd sg13_lv_pmos w=10u l=1u ng=20
-* two units (100 nA) into the sink-line diode: ten fingers of 0.15/20 um, 10 nA a finger; long and narrow,
+* two units (100 nA) into the sink-line diode: ten fingers of 0.15/10 um, 10 nA a finger; long and narrow,
 * because this kit's lv NMOS passes nA per square at zero VGS at fast and hot
 XPN nline ipr vdd vdd sg13_lv_pmos w=1u l=1u ng=2
-XNL nline nline vss vss sg13_lv_nmos w=1.5u l=20u ng=10
+XNL nline nline vss vss sg13_lv_nmos w=1.5u l=10u ng=10
 
 * pseudo-resistor pairs; side p from outn to sump
 XPRP outn sump vdd vss nline rstb hakra_prpair

@@ -73,6 +73,8 @@ def main():
         "",
         "* Newton misses the operating point from its default start at slow and cold; it starts here instead",
         ".nodeset v(sump)={vcm} v(sumn)={vcm} v(outp)={vcm} v(outn)={vcm}",
+        "* picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage",
+        ".option gmin=1e-15",
         "",
         "* booster probe",
         ".include tian_probe.inc",

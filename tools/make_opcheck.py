@@ -82,6 +82,8 @@ def main():
     lines += [
         "",
         ".nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm}",
+        "* picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage",
+        ".option gmin=1e-15",
         ".control",
         "op",
         "let margin = 1",

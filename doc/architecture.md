@@ -6,7 +6,8 @@ HAKRA is a fully differential capacitive-feedback gain stage (gain 8, Cin 2.4 pF
 row at typical and missed at the ends of the ranges (DC gain 59.3 dB and step gain 7.836 at ss_hot, settling 62 ns at
 ss_hot and 113 ns at ff_cold, pseudo-resistor 119 Mohm at ff_cold, input pair dead after start-up). This revision
 changes the core, the bias and the feedback network as follows. Figures are plan targets at typical unless a corner
-is named.
+is named; the built sizes are in the netlists, the changes made while building are in doc/failures.md, and the
+measured figures in the README.
 
 ## Blocks and ports
 
@@ -15,8 +16,8 @@ is named.
 | hakra_core | vdd vss inp inn outp outn senp senn vcmref vbp vbpc vbn0 vbnc vtail vfref icmfb | boosted PMOS cascodes, split sinks, more current |
 | hakra_bias | vdd vss ibias vbp vbpc vbn0 vbnc vtail vfref icmfb ipr | low-voltage cascode references, fold reference, pseudo-resistor current |
 | hakra_cmref | vdd vss vcmref | unchanged: rppd divider, 8 of 13 units |
-| hakra_fbnet | vinp vinn sump sumn outp outn vdd vss ipr rst | pseudo-resistor biased from ipr, leakage cancel, reset switches |
-| hakra_por | vdd vss rst | new: self-timed power-on pulse |
+| hakra_fbnet | vinp vinn sump sumn outp outn vdd vss ipr rstb | pseudo-resistor biased from ipr, leakage cancel, reset switches |
+| hakra_por | vdd vss rst rstb | new: self-timed power-on pulse |
 | hakra (top) | vdd vss vinp vinn outp outn ibias | joins senp/senn to outp/outn |
 
 ## Core
@@ -51,20 +52,33 @@ resistor, sized so that its VDS equals the tail's at the input common mode. vbn0
 reference. vfref = VDD - 10 uA x 18 kohm. ipr is a 100 nA copy of the bench current for the pseudo-resistors
 (20 uA divided by 200 in two mirrors).
 
-## Summing nodes and start-up
+## Summing nodes and start-up (revision 3a, as built)
 
-- Pseudo-resistor pair per side (outn to sump, outp to sumn), PMOS, its gate one replica Vsg below the midpoint as
-  before, the replica fed from ipr (bench current, not a self-made reference), so its conduction follows the bench
-  current over process and temperature.
-- Net DC current into each summing node at most 20 pA at every corner: the pair's gate area is cut to 12 um2 (about
-  30 pA at ff_hot by the kit's tunnelling model), and a small NMOS injector (gate at VDD, channel on the summing node)
-  returns about half of it. Pair at 530 Mohm or more at its operating point, at most 20 mV across it, at most 50 pA
-  with 150 mV across at 125 C.
-- Power-on: hakra_por makes a pulse rst of 1 to 5 us after VDD rises (an RC of rppd and MOS capacitance, charged from
-  a small current, and a Schmitt-free two-inverter detector on a current-starved stage), and rst drives the
-  pseudo-resistor gates low (fully on) so that each summing node is tied to its output for the pulse. Released, the
-  switch is the pseudo-resistor itself, so no new leakage path is added to the summing nodes. The pulse is checked at
-  every corner with VDD ramps of 1 us and 100 us.
+The first plan for the summing nodes (a picoampere mirror copying a tunnelling device's gate current, a follower
+holding the replica saturated, reset by pulling the pair's gates low) did not converge at three corners and could
+not hold the replica saturated at both ss_cold and ff_hot (doc/failures.md). Revision 3a, per side:
+
+- Pseudo-resistor pair XPA/XPB, PMOS 0.15/10 um, wells on VDD, common gate from a 250-finger replica diode of the
+  same device at 10 nA (40 pA a finger), whose source is a copy of the pair's midpoint (NMOS follower down, matched
+  diode back up, 50 nA each). The body effect of the wells on VDD keeps the replica's VSG at 0.09 V (ff_hot) to
+  0.42 V (ss_cold), so it stays a diode near saturation. The replica's current is a copy of ipr, which is the bench
+  current (1 uA), through a 0.15/20 um NMOS sink line. Pair about 1.3 Gohm at zero bias, about 40 pA at 150 mV.
+- 0.5 pF cap_cmim from each midpoint to vss, so that the midpoint does not follow a 150 mV output step within the
+  settling window (otherwise the summing-node-side device conducts nA until the replica's gate line catches up).
+- Gate-current injector: a PMOS 7.5/0.13 um with its gate on the summing node and source, drain and well on VDD. It is
+  inverted by VDD - 0.614 VDD = 0.386 VDD, close to the input pair's VGS, and its tunnelling current flows into the
+  node, against the pair's. No junction touches the node. Net current the pair must carry: at most 20 pA.
+- Reset: a PMOS 0.15/0.13 um switch from each summing node to its own output, gate on rstb, well on VDD. While rstb
+  is low the stage is a unity-gain buffer at the output common mode; released, the switch's gate is on VDD, 0.45 V
+  beyond cutoff.
+- hakra_por: divider detector (rhigh upper leg, mostly rppd lower leg, so the trip moves little with the resistor
+  corner), three inverters, a timer capacitor of 0.9 pF held at VDD until the trip and then discharged by 3.2 Mohm of
+  rhigh (released, the timer rests at vss), an inverter chain to rstb and rst, about 1 uA. Release 1 to 6 us after
+  VDD reaches 90 % on a 1 us ramp; on a 100 us ramp it releases at the trip plus the timer, above the VDD from which
+  the stage holds its output common mode.
+
+Ports after 3a: hakra_fbnet vinp vinn sump sumn outp outn vdd vss ipr rstb; hakra_por vdd vss rst rstb (rst is
+left for a user who needs the other phase).
 
 ## Rows added for the first cut's findings
 
@@ -76,7 +90,7 @@ reference. vfref = VDD - 10 uA x 18 kohm. ipr is a 100 nA copy of the bench curr
 | closed-stage high-pass corner | highpass | f_hp_hz | <= 1000 Hz |
 | net current into each summing node | pseudores | i_net_pa | <= 20 pA |
 | CM excursion of the step after 60 ns | step | cm_dev_mv | printed |
-| power-on pulse width | por | width_us | 1 to 5 us at ramps of 1 and 100 us |
+| power-on pulse | por | release_us_1us, pulse_ok_1us, pulse_ok_100us, vdd_release_v_100us | 1 to 6 us; held; held; >= 0.78 V |
 
 ## CPU time
 

@@ -71,3 +71,178 @@ fast-hot leakage limit.
 The operating point of the loop benches fell back to a transient at slow and cold and left the summing nodes at
 0.63 V. Fix: `.nodeset` at 0.614 VDD on the summing nodes and outputs, and an operating-point check in the deck that
 stops the run when the output common mode, the differential output or the summing nodes are off.
+
+## Bias loop resting at zero current
+With the PMOS reference fed by an NMOS copy cascoded on vbnc, and vbnc made from a PMOS copy, the operating point
+found the state where every bias line carries nothing (tail 5 uA at typical). Cause: the two mirrors feed each other
+and nothing starts them. Fix: a 0.15/20 um PMOS from vdd into the vbnc branch, always on, about 0.2 uA.
+
+## Master reference in triode at slow and cold
+A copy of the input device on vcmref, meant to set the master's VDS equal to the tail's, left the master 15 mV into
+triode at ss_cold (the copy's VGS is 40 mV above the pair's, its finger being narrow), and every copy ran 35% high.
+Fix: the master keeps a small series resistor (1.5 kohm, 30 mV) and L = 1 um units, which bound the tail current to
+0.84-1.16 mA over the corners.
+
+## CMFB on NMOS sinks could not hold its output range
+With the CMFB output driving sinks (at the bottom or on the fold nodes), its level followed the NMOS threshold
+(0.34 to 0.85 V over the corners) while the branch cascodes needed it above 0.45 V and the PMOS mirror below 0.8 V.
+The branch-B cascode fell into triode at ff_hot and the mirror at ss_hot, and the output CM was 100 mV high at ss_hot.
+Fix: the CMFB drives a quarter of the PMOS sources; its output then sits one PMOS VSG below VDD, the level of its
+own diode-connected mirror, at every corner.
+
+## CM loop margin 15 degrees
+The first CMFB on the PMOS sources had 15 deg at typical and was unstable at ss_hot. Cause: a pole near 15 MHz from the
+large mirror and branch devices (100/1.5 and 60/2 um) and 0.15 pF of CM capacitance. Fix: mirror 30/1 um, branch
+devices 20/2 um, CM caps 0.38 pF each; 61-78 deg at 4-8 MHz.
+
+## Booster tail out of saturation
+With 1/1 um followers the booster's PMOS tail had 66 mV less VSD than its saturation voltage at typical. Cause: the
+follower shifted the fold node down by less than the PMOS pair's VSG. Fix: 0.5/1 um followers, about 0.53 V of shift.
+
+## Gain 7.84 at ss_hot with the booster
+With the fold nodes 0.23 V below VDD (8 kohm rppd at its slow corner), the PMOS cascode on the high side had 65 mV
+left at the top of full scale and the booster could not hold its fold node within 10 mV; the step gain was 7.84.
+Fix: the fold reference resistor shortened to 8 kohm nominal (0.19 V at ss_hot); the step gain at ss_hot is 7.96.
+With the output CM 30 mV high the gain still falls to 7.85 there (row gain_cm_shifted).
+
+## Pseudo-resistor bias swamped by leakage at fast and hot
+A pair biased at 40 pA from a diode-connected replica ran at 7 nA at ff_hot (i150 7.1 nA). Cause: at fast, 125 C
+this kit's lv PMOS passes 0.7 to 1 nA per square at zero VSG and its lv NMOS 30 to 50 nA per square for L of 1 um
+or more, so the replica diode sat at VSG near zero, in triode, and the power-on switch on the gate line leaked 18 nA.
+Fix: the replica is kept saturated by a PMOS follower that puts the common gate above the replica's drain (the gate
+may sit above the midpoint), and the power-on switch has its source on rstb, so it is held below cutoff when
+released. Still open: the NMOS sinks at 40 nA run 1.8 times high at ff_hot, so the pair's resistance is 425 Mohm there.
+
+## Midpoint copy offset
+The NMOS follower and its matched diode, fed from separate PMOS and NMOS mirrors, carried currents 1.75 (tt) to 5.8
+(ff_hot) times apart, so the copy sat 7 to 72 mV below the midpoint. Fix: a PMOS mirror gives the diode the
+follower's own current. The copy now sits 3.5 to 7.6 mV above the midpoint at every corner.
+
+## Current ratios from series units
+An NMOS sink of w=1u l=20u, meant as five series units of l=4u, carried three times the expected current. Cause: the
+reverse short-channel effect gives the long device a lower threshold. Fix: every ratio is made from parallel fingers
+of one length.
+
+## Tunnelling device of another shape
+A 10/1.3 um device with the input pair's gate area drew 4.2 to 8.9 times the pair's gate current, depending on the
+corner. Only a device of the pair's own L = 0.13 um, with source and drain joined, tracks (1.64 to 1.87 times per um
+of width), so the injector uses that.
+
+## Operating point with the power-on block
+With the power-on block in the top and the picoampere injector mirror (a tunnelling device on its own node, its
+gate current copied by 0.15/30 um PMOS devices), the DC operating point failed at tt, ss_cold and ss_hot and ngspice
+fell back to a transient operating point, which left the mirror's picoampere node unsettled (330 pA injected
+instead of 13 pA). Gmin, pivot, KLU and iteration options did not help. Cause: three coupled picoampere nodes per
+side (summing node, pair midpoint, mirror gate) whose currents follow exponentials. Fix: the mirror is gone (next
+note); the summing node and the pair's midpoint are the only picoampere nodes, and every corner converges.
+
+## Tunnelling injector that did not track
+The injector above drew 1.75 times the input pair's gate current at ff_hot, because its 5 uA replica ran at
+7.8 uA (NMOS mirror at 0.16 V of VDS, leaking at fast and hot). An NMOS with its gate on VDD and source and drain on
+the summing node tracks better but its n+ junctions on the node leak at 125 C: a 50 um device drew 37 pA out of the
+node at ss_hot. Fix: a PMOS with its gate on the summing node and source, drain and well on VDD (7.5/0.13 um): no
+junction on the node, and it returns 0.2 (ss, -40 C) to 1.4 (ff, 125 C) times the pair's gate current; the net
+current is 1 to 15 pA at the five corners (pseudores, schematic).
+
+## Replica follower without a window
+The pair's replica was kept saturated by a PMOS follower between its drain and the common gate. For 0.15/0.3 um
+pair devices at 40 pA the replica's VSG is +0.30 V at ss_cold and -0.17 V at ff_hot, so the follower had to shift
+by 0.29 to 0.31 V at both; a follower's own VSG moves 0.29 V the other way between those corners (0.375 and
+0.083 V). At ff_hot the replica sat at 17 mV of VSD and the pair ran 6 times high (i150 246 pA, 422 Mohm).
+Fix: pair devices of 0.15/10 um with their wells on VDD, whose body effect puts the replica's VSG at 0.09 V
+(ff_hot) to 0.42 V (ss_cold); the replica is then a plain diode, and its NMOS sink is 0.15/20 um, long enough to
+copy within 25 % at fast and hot.
+
+## Reset through the pair's gates too weak
+Pulling the pair's gate line to vss during the power-on pulse left 0.1 uA through the 0.15/10 um devices, which
+charged the 3 pF of the summing node by 0.25 V in the pulse; the stage came out of reset with its inputs at
+0.25 V and its outputs at the rail (gain_after_startup 0.01 V/V at tt). Fix: a separate PMOS reset switch from
+each summing node to its output, gated by rstb; the stage starts as a unity-gain buffer at the output common mode
+and is ready 0.2 to 3.0 us after VDD reaches 90 %.
+
+## Reset switch junction
+A 2/1 um reset switch with its well on the output added up to 234 pA at ff_hot with 150 mV across the pair: its
+p+ drain on the summing node is forward or reverse biased by the signal, and at 125 C this kit's p+ junctions leak
+about 100 pA per um2. Fix: 0.15/0.13 um with its well on VDD, like the pair; the current at 150 mV is 35 to 52 pA.
+
+## Droop after the step with the long pair
+With the 0.15/10 um pair, the 0.1 % settling was 146 ns at tt and 186 ns at ff_cold: the output drifted 0.33 and
+1.9 mV between 60 and 200 ns. Cause: after a 150 mV output step the pair device on the output side sees its VSG
+rise by the step and charges the floating midpoint with nA; the gate line, held by the 3.4 pF replica, does not
+follow, so the device on the summing-node side then conducts too. Fix: 0.5 pF from each midpoint to vss slows the
+midpoint to a few mV in 200 ns; settling 35.6 ns at tt and 29.7 ns at ff_cold (step, schematic).
+
+## Power-on trip spread
+With the detector's current from an rhigh divider alone, the trip spread from 0.63 to 1.24 V over the corners
+(rhigh moves about 25 % by corner and -2300 ppm/K, and the detector's gate voltage followed its current).
+Fix: the lower divider leg is mostly rppd, whose ratio to rhigh moves the tap the other way; trip 0.79 to 1.10 V.
+
+## Power-on pulse too short at fast and hot (charging timer)
+The 3.2 Mohm rhigh timer into 1 pF released 0.78 us after 90 % of VDD at ff_hot. Fix: 1.4 pF; the release comes
+1.2 to 4.7 us after 90 % over the corners and crossings (por bench).
+
+## Power-on pulse lost at 0.5 V
+At slow and cold the output inverters are below threshold at VDD = 0.5 V and rst lagged VDD. Fix: 40 fF from vdd
+to rst and from rstb to vss, so the outputs start in the reset state.
+
+## Power-on block current
+A 0.46 Mohm divider and a 0.5 Mohm load drew 4.1 uA at tt. Fix: 2.2 and 2.4 Mohm; 0.94 uA at tt, 2.5 uA at ff_hot,
+where about 0.8 uA is device leakage.
+
+## Idle saturation margin under 30 mV
+The idle check found the tail 28.5 mV from triode at ss_cold (the pair needs 0.57 V of VGS there) and the input
+pair 20.4 mV from triode at ff_hot (its cascode gate is 11 uA x 17 kohm of rppd above the tail, and rppd is low at
+the bcs corner; the summing nodes also sit up to 30 mV above the outputs at 125 C). Fix: the tail widened from
+1000 to 1280 um (four units of 32 fingers) with every NMOS copy on its gate line at the same density, and the
+cascode gate resistor from 67 to 72 um, which balances the pair at ff_hot against the cascode-gate source XMX1 at
+ss_hot (a 78 um trial left XMX1 6.5 mV). Margins 40 to 79 mV over the corners on the schematic (opcheck).
+
+## Tail units wider than the vtail spine
+With 32-finger tail units the first unit's centre moved to the right of the vtail spine, and the gate tracks of
+both tail rows, drawn from unit centre to unit centre, no longer reached it: LVS found the tail's gates on three
+nets. Fix: the tail rows' gate tracks are drawn out to the spine.
+
+## Mismatch bench reading a core device
+The mismatch bench printed the tail current from @n.xdut.xcore.xm0, which the extracted core does not have
+(devices are renumbered), so every mismatch run gave no value. Fix: the branch currents are read by opcheck on
+replicas; the mismatch bench prints only node voltages.
+
+## Devices longer than the model's range
+The sink line (0.15/20 um), the bias start-up trickle (0.15/20 um) and the power-on detector (0.5/18 um) were
+longer than the 10 um the lv model is fitted to. Fix: 0.15/10 um, 0.15/10 um, and two 0.5/9 um in series; the
+detector's trip moved up by about 30 mV at ss_cold, so the divider's upper leg was shortened from 378 to 364 um
+(release on a 100 us ramp at 0.79 to 1.13 V over the corners).
+
+## Sustained shift, third attempt
+With the pair biased from the bench current and the PMOS injector, the net current into each summing node is 0.6
+to 13 pA, but the sustained full-scale shift is still 10 to 85 mV (tt 17, ss_cold 10.5, ss_hot 85, ff_cold 70,
+ff_hot 55 mV, single runs on the schematic). Cause: the pair saturates at about 40 pA within 100 mV, so under
++-150 mV its mean current hardly moves with the summing node's level, and the shift needed is the net leakage
+over the pair's saturated output conductance; at 125 C the p+ junctions on the pair's midpoint add an offset of
+the same kind. A 20 mV shift needs the net current under about 3 pA at every corner, or a pair that does not
+saturate within 150 mV; neither is reached with a gate-current injector that tracks the input pair only to within
+a factor of 7 over the corners. The row stays open.
+
+## Operating point pulled through a reset
+With the extracted core, about one run in ten (mostly ss, -40 C and ss, 125 C) fell back to ngspice's transient
+operating point, and then the high-pass corner could not be read (the picoampere nodes were left unsettled). Cause:
+the power-on timer charged up through 3.2 Mohm and rested at VDD; while the solver stepped its conductance to ground
+(gmin stepping) the timer sat near vss, so the operating point passed from reset (summing nodes tied to the outputs)
+to released in one step, which the picoampere nodes could not follow. Replacing the block by an ideal released
+rstb made those runs converge. Fix: the timer is held at VDD until the trip and discharges to vss, so released is
+the state it rests in and the state the solver's conductance to ground pulls it to; one more inverter keeps the
+output polarity, and the timer capacitor is 0.9 pF because the discharge to the inverter's threshold is longer.
+The mismatch bench also needed gmin = 1e-15 like the picoampere benches; every bench of the stage now sets it.
+
+## Output common mode under mismatch at fast and cold
+With the CMFB on part of the PMOS sources, one of the hundred fixed-seed samples (ff, -40 C, sample 19) put the
+output common mode 38.2 mV above 0.614 VDD, against 30 mV; the others stay within -16 to +24 mV. The error
+amplifier's branch current changes by only about 2.7 % for 36 mV of output common mode (the triode sense pair's
+resistance, 2.2 kohm, against the branch devices' 1/gm of about 5 kohm), so a few percent of branch or mirror
+mismatch shows up as tens of mV; schematic runs that made each group of CMFB devices four times larger cut the
+spread from 9.4 to 8.1-8.7 mV each, and all of them together to 5.3 mV. Attempts: (1) the common-mode reference
+tap moved from 8/13 to 0.6107 of VDD to take out the stage's systematic +5.5 mV: sample 19 at 31.7 mV, 99 of 100
+inside (signoff run, extracted core); (2) 30 uA in the CMFB replica instead of 20: spread 6.4 mV instead of 9.4 at
+ff, -40 C (20 schematic samples), but the branch-A cascode 125 mV into triode and the CM loop at 40 deg at ss, 125 C;
+(3) 25 uA: the same cascode 20 mV into triode at ss, 125 C. Not fixed: the error amplifier needs more of the
+1.14 V for its mirror and cascode before its current can rise, or larger branch and mirror devices in the layout.
