@@ -3,6 +3,8 @@
 import pathlib
 import re
 
+from stage_deck import SOURCE_AND_LOADS
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORE = ROOT / "spice" / "hakra_core.spice"
 DECK = ROOT / "benches" / "boostloop.sp"
@@ -59,18 +61,8 @@ def main():
             words[-1:] = ["foldn", "foldp", "bsn", "bsp", "hakra_core_boost_open"]
         deck.append(" ".join(pins.get(word, word) for word in words))
     deck.append("")
+    deck += SOURCE_AND_LOADS
     deck += [
-        "* source at the common mode, 500 ohm per side",
-        ".param vcm={0.614*vdd}",
-        "vsp sp 0 {vcm}",
-        "vsn sn 0 {vcm}",
-        "rsp sp vinp 500",
-        "rsn sn vinn 500",
-        "",
-        "* loads",
-        "cl1 outp 0 2p",
-        "cl2 outn 0 2p",
-        "",
         "* Newton misses the operating point from its default start at slow and cold; it starts here instead",
         ".nodeset v(sump)={vcm} v(sumn)={vcm} v(outp)={vcm} v(outn)={vcm}",
         "* picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage",

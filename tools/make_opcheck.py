@@ -3,6 +3,8 @@
 import pathlib
 import re
 
+from stage_deck import SOURCE_AND_LOADS
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORE = ROOT / "spice" / "hakra_core.spice"
 DECK = ROOT / "benches" / "opcheck.sp"
@@ -61,19 +63,9 @@ def main():
         "ibias vdd ib 20u",
         "xdut vdd 0 vinp vinn outp outn ib hakra",
         "",
-        "* source at the common mode, 500 ohm per side",
-        ".param vcm={0.614*vdd}",
-        "vsp sp 0 {vcm}",
-        "vsn sn 0 {vcm}",
-        "rsp sp vinp 500",
-        "rsn sn vinn 500",
-        "",
-        "* loads",
-        "cl1 outp 0 2p",
-        "cl2 outn 0 2p",
-        "",
-        "* replicas",
     ]
+    lines += SOURCE_AND_LOADS
+    lines += ["* replicas"]
     for name, drain, gate, source, bulk, model, params in devices:
         tag = name.lower()
         for terminal, net in (("d", drain), ("g", gate), ("s", source), ("b", bulk)):
