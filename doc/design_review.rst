@@ -76,7 +76,7 @@ Review of the plan
      - minor
      - One mismatch run per sample for both figures, short transients.
      - ``.ci/run`` prints its wall time.
-     - done: whole ``signoff run`` takes under 3 CPU-minutes
+     - done: ``.ci/run`` takes 351 s on 8 cores, both configurations included
 
 Review of the revised core
 --------------------------

@@ -113,7 +113,9 @@ command (`signoff help`). Only the last line `SIGNOFF PASS` of a `signoff run` i
   shortest bench at the crossings of the ranges and writes doc/crossings.md; `make layout_png` redraws the layout
   picture.
 
-`.ci/run` installs what it needs, runs `make test` and prints its wall time.
+`.ci/run` installs what it needs, runs `make test` and prints its wall time: 351 s on 8 cores on a clean clone
+with an empty HOME (2026-12-25). `make gds` prints Magic's own DRC count, three MIM.e notes beside the CM capacitors;
+the sign-off DRC is the kit's deck run by `signoff run`, which finds no violation.
 
 The noise bench takes the kit's rppd resistors as noisy: a 5.2 kohm rppd gives 9.29 nV/sqrt(Hz) in `.noise` at
 27 C, equal to its 4kTR. The 500 ohm source resistors are noiseless in that bench, and their own share is printed
