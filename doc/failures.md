@@ -246,3 +246,12 @@ inside (signoff run, extracted core); (2) 30 uA in the CMFB replica instead of 2
 ff, -40 C (20 schematic samples), but the branch-A cascode 125 mV into triode and the CM loop at 40 deg at ss, 125 C;
 (3) 25 uA: the same cascode 20 mV into triode at ss, 125 C. Not fixed: the error amplifier needs more of the
 1.14 V for its mirror and cascode before its current can rise, or larger branch and mirror devices in the layout.
+
+## Pair wells on the outputs (trial, not taken)
+At 125 C the summing nodes sit 50 to 60 mV from their outputs, because the p+ sources of the pair devices on the
+midpoint, in wells on VDD, leak into it; the two sides' drops differ under mismatch, and the differential output
+offset reaches -53 to +81 mV at ss_hot. A trial with the pair's and the reset switch's wells on the output and the
+replica's on its source cut the drop to 1.6 (ss_hot) and 8.7 mV (ff_hot), but without the body effect the replica
+sits near triode at fast and hot, the current at 150 mV doubled (49 to 151 pA), and the sustained shift rose to 43 to
+97 mV, since the wells now move with the output (pseudores and sustained, schematic, five corners). Not taken; the
+offset is listed.
