@@ -21,7 +21,7 @@ cl2 outn 0 2p
 * their terminal voltages, so the saturation voltages read the same after extraction
 ed0 d0 0 xdut.xcore.tail 0 1
 eg0 g0 0 ib 0 1
-xr0 d0 g0 0 0 sg13_lv_nmos w=1000u l=1u ng=100
+xr0 d0 g0 0 0 sg13_lv_nmos w=1280u l=1u ng=128
 ed2 d2 0 xdut.xcore.d1p 0 1
 eg2 g2 0 xdut.sumn 0 1
 es2 s2 0 xdut.xcore.tail 0 1

@@ -53,19 +53,20 @@ print release_us_1us vdd_release_v_1us pulse_ok_1us rst_after_v_1us
 
 alterparam tramp=100u
 reset
+* the slow ramp's measures have names of their own, so that one that fails cannot leave the fast ramp's value
 tran 10n 200u 0 100n
 let d = v(rst)-0.5*v(vdd)
 let h = v(rst)-0.8*v(vdd)
-meas tran t90 when v(vdd)=$v90 rise=1
-meas tran t05 when v(vdd)=0.5 rise=1
-meas tran t_rel when d=0 fall=1 from=t05
-meas tran t_h when h=0 fall=1 from=t05
-meas tran h05 find h at=t05
-meas tran vdd_rel find v(vdd) at=t_rel
-meas tran rst_after max v(rst) from='t_rel+1u' to=200u
-let release_us_100us = (t_rel-t90)*1e6
-let vdd_release_v_100us = vdd_rel
-let pulse_ok_100us = (h05 gt 0) and (t_rel-t_h lt 50e-9)
-let rst_after_v_100us = rst_after
+meas tran t90_s when v(vdd)=$v90 rise=1
+meas tran t05_s when v(vdd)=0.5 rise=1
+meas tran t_rel_s when d=0 fall=1 from=t05_s
+meas tran t_h_s when h=0 fall=1 from=t05_s
+meas tran h05_s find h at=t05_s
+meas tran vdd_rel_s find v(vdd) at=t_rel_s
+meas tran rst_after_s max v(rst) from='t_rel_s+1u' to=200u
+let release_us_100us = (t_rel_s-t90_s)*1e6
+let vdd_release_v_100us = vdd_rel_s
+let pulse_ok_100us = (h05_s gt 0) and (t_rel_s-t_h_s lt 50e-9)
+let rst_after_v_100us = rst_after_s
 print release_us_100us vdd_release_v_100us pulse_ok_100us rst_after_v_100us
 .endc

@@ -51,7 +51,8 @@ erstb rstb2 0 rstb 0 1
 eib ib2 0 ib 0 1
 vamp sp2 sp3 0
 vamn sn2 sn3 0
-xsink ipr ib2 0 0 sg13_lv_nmos w=1u l=1u ng=1
+* the copy's own 1 uA sink, a copy of XNIP in the bias block (tests/test_bench_replicas.py holds them equal)
+xsink ipr ib2 0 0 sg13_lv_nmos w=1.28u l=1u ng=1
 xc ip2 in2 sp3 sn3 op2 on2 vdd 0 ipr rstb2 hakra_fbnet
 .ends netcopy
 xnet vinp vinn xdut.sump xdut.sumn outp outn xdut.rstb ib vdd netcopy

@@ -181,7 +181,7 @@ Cases worked from the plan and the specification
      - The CMFB now drives part of the PMOS sources at the fold nodes, where the error amplifier's output sits at
        the level of its own PMOS mirror; the sinks are fixed. CM crossover 4-8 MHz with 61-78 deg.
      - ``step`` prints ``cm_dev_mv``; ``cmloop`` prints ``ugf_mhz``; ``settling`` at ss_hot.
-     - met: settling 52.1 ns at ss_hot; CM crossover 5-10 MHz
+     - met: settling 52.1 ns at ss_hot; CM crossover 3.7-7.1 MHz
    * - RV-2
      - ff, 1.14 V, 125 C: A0 60.5 dB, step gain 7.870, sinks 2.5 mV into triode.
      - serious
@@ -209,7 +209,7 @@ Cases worked from the plan and the specification
      - The PMOS references see the fold nodes' VSD through a cascode on vbpc; their NMOS feeds are cascoded; L = 1 um
        NMOS units; the master's VDS is brought near the tail's by a small series resistor.
      - ``opcheck`` prints ``i_tail_ua``, ``i_source_ua``, ``i_cmfb_source_ua``, ``i_output_ua`` at every corner.
-     - met: tail 0.73-1.14 mA printed by opcheck
+     - met: tail 0.72-1.14 mA printed by opcheck
    * - RV-6
      - DM crossover 16 MHz at ss_hot; 1.23 of 3 mA used; 0.8 pF CM caps on each output.
      - serious

@@ -13,7 +13,7 @@ XRF vdd vfref vss rppd w=1u l=31u b=0
 XMPD vbpc vbpc vfref vdd sg13_lv_pmos w=20u l=0.3u ng=2
 XNPD vbpc ibias vss vss sg13_lv_nmos w=25.6u l=1u ng=2
 
-* PMOS reference, 1.1 units of the sources, so the fixed sources carry 25/1.1 x 20 uA = 455 uA
+* PMOS reference, 1.1 units of the sources, so the fixed sources carry 23/1.1 x 20 uA, 460 uA at tt as measured
 * (W/L 67 per 20 uA, weak inversion); cascoded on vbpc
 XMPR npr vbp vdd vdd sg13_lv_pmos w=22u l=0.3u ng=2
 XMPRC vbp vbpc npr vdd sg13_lv_pmos w=22u l=0.3u ng=2
@@ -25,7 +25,7 @@ XNPR npr2 ibias vss vss sg13_lv_nmos w=25.6u l=1u ng=2
 XMP2 vbnc vbp vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2
 XRNC vbnc nd2 vss rppd w=1u l=56u b=0
 XMN2 nd2 nd2 vss vss sg13_lv_nmos w=6.4u l=1u ng=1
-* start-up trickle, about 0.4 uA (L = 10 um, the model's longest): without it the loop through vbnc and vbp can rest at zero current
+* start-up trickle, about 0.5 uA (L = 10 um, the model's longest): without it the loop through vbnc and vbp can rest at zero current
 XMSU vbnc vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
 
 * sink reference, 1/6.5 of the sinks (130 uA in the output branches); 2.5 kohm in series brings its VDS toward the sinks'

@@ -26,7 +26,8 @@ XR gate gate copy vdd sg13_lv_pmos w=37.5u l=10u ng=250
 XK gate nline vss vss sg13_lv_nmos w=0.15u l=10u ng=1
 
 * power-on switch: ties the summing node to its output while rstb is low, so that the stage starts as a
-* unity-gain buffer at the output common mode (about 10 uA on, 3 pF in well under 1 us). Released, its gate is
+* unity-gain buffer at the output common mode (0.6 to 2.8 uA with 0.1 V across; the stage is ready 0.1 to 1.7 us
+* after VDD reaches 90 %). Released, its gate is
 * on VDD, 0.45 V beyond cutoff. Minimum width, well on VDD like the pair's: at 125 C this kit's p+ junctions
 * leak about 100 pA per um2, so its drain is kept as small as the pair's and at a fixed reverse bias
 XRS sum rstb out vdd sg13_lv_pmos w=0.15u l=0.13u ng=1

@@ -111,12 +111,15 @@ this kit's lv PMOS passes 0.7 to 1 nA per square at zero VSG and its lv NMOS 30 
 or more, so the replica diode sat at VSG near zero, in triode, and the power-on switch on the gate line leaked 18 nA.
 Fix: the replica is kept saturated by a PMOS follower that puts the common gate above the replica's drain (the gate
 may sit above the midpoint), and the power-on switch has its source on rstb, so it is held below cutoff when
-released. Still open: the NMOS sinks at 40 nA run 1.8 times high at ff_hot, so the pair's resistance is 425 Mohm there.
+released. Left then: the NMOS sinks at 40 nA ran 1.8 times high at ff_hot (425 Mohm). The follower was later
+dropped (Replica follower without a window), and the reset moved off the gate line (Reset through the pair's gates
+too weak).
 
 ## Midpoint copy offset
 The NMOS follower and its matched diode, fed from separate PMOS and NMOS mirrors, carried currents 1.75 (tt) to 5.8
 (ff_hot) times apart, so the copy sat 7 to 72 mV below the midpoint. Fix: a PMOS mirror gives the diode the
-follower's own current. The copy now sits 3.5 to 7.6 mV above the midpoint at every corner.
+follower's own current; the copy then sat 3.5 to 7.6 mV above the midpoint at every corner (single pseudores runs,
+schematic, with the 2/1 um follower of that cut).
 
 ## Current ratios from series units
 An NMOS sink of w=1u l=20u, meant as five series units of l=4u, carried three times the expected current. Cause: the
@@ -126,7 +129,8 @@ of one length.
 ## Tunnelling device of another shape
 A 10/1.3 um device with the input pair's gate area drew 4.2 to 8.9 times the pair's gate current, depending on the
 corner. Only a device of the pair's own L = 0.13 um, with source and drain joined, tracks (1.64 to 1.87 times per um
-of width), so the injector uses that.
+of width), so the injector of that cut used that; it was later replaced by a PMOS on the summing node (Tunnelling
+injector that did not track).
 
 ## Operating point with the power-on block
 With the power-on block in the top and the picoampere injector mirror (a tunnelling device on its own node, its
@@ -175,11 +179,13 @@ midpoint to a few mV in 200 ns; settling 35.6 ns at tt and 29.7 ns at ff_cold (s
 ## Power-on trip spread
 With the detector's current from an rhigh divider alone, the trip spread from 0.63 to 1.24 V over the corners
 (rhigh moves about 25 % by corner and -2300 ppm/K, and the detector's gate voltage followed its current).
-Fix: the lower divider leg is mostly rppd, whose ratio to rhigh moves the tap the other way; trip 0.79 to 1.10 V.
+Fix: the lower divider leg is mostly rppd, whose ratio to rhigh moves the tap the other way; trip 0.79 to 1.10 V
+(por bench at the corners and crossings, with the 0.5/18 um detector of that cut).
 
 ## Power-on pulse too short at fast and hot (charging timer)
-The 3.2 Mohm rhigh timer into 1 pF released 0.78 us after 90 % of VDD at ff_hot. Fix: 1.4 pF; the release comes
-1.2 to 4.7 us after 90 % over the corners and crossings (por bench).
+The 3.2 Mohm rhigh timer into 1 pF released 0.78 us after 90 % of VDD at ff_hot. Fix: 1.4 pF; the release came
+1.2 to 4.7 us after 90 % over the corners and crossings (por bench). The timer now discharges instead (Operating
+point pulled through a reset), with 0.9 pF: 1.8 to 5.2 us.
 
 ## Power-on pulse lost at 0.5 V
 At slow and cold the output inverters are below threshold at VDD = 0.5 V and rst lagged VDD. Fix: 40 fF from vdd
@@ -255,3 +261,15 @@ replica's on its source cut the drop to 1.6 (ss_hot) and 8.7 mV (ff_hot), but wi
 sits near triode at fast and hot, the current at 150 mV doubled (49 to 151 pA), and the sustained shift rose to 43 to
 97 mV, since the wells now move with the output (pseudores and sustained, schematic, five corners). Not taken; the
 offset is listed.
+
+## Bench replicas left at old sizes
+The headroom bench's tail replica stayed at 1000 um after the tail went to 1280 um, and the pseudores and sustained
+benches' own 1 uA sink stayed at 1 um after the ipr sink went to 1.28 um (so their copies of the network ran their
+pseudo-resistors from 0.78 uA). Cause: hand-written copies of devices in benches. Fix: both corrected, and
+tests/test_bench_replicas.py holds every hand-written replica equal to the device it copies.
+
+## Wider PMOS reference (trial, not taken)
+To give the CMFB sources more current at ss_cold, the PMOS reference was widened from 22 to 24 um; every copy on vbp
+(the sink reference, the CMFB replica, the booster tails and the cascode-gate source XMX1) then ran 8 % low, and the
+input pair's margin at ff_hot fell to 22.5 mV (opcheck, schematic). Fix taken instead: the fixed sources themselves
+from 500 to 460 um, one change in the layout's source row.
