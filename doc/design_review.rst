@@ -110,7 +110,7 @@ Review of the revised core
      - Leakage measured in the closed stage (28 and 117 pA); the pair's gate area is to be cut or its current
        cancelled.
      - ``pseudores`` prints ``i_gate_pa`` at every corner.
-     - met: 13 um2 per side (2.6-35 pA) and a PMOS injector; net 1.2-10.1 pA
+     - met: 13 um2 per side (2.6-30 pA) and a PMOS injector; net 1.2-10.1 pA
    * - CR-4
      - Output CM limit fails at ff, -40 C with 10/2 um branch devices (sigma 19 mV).
      - serious
@@ -158,7 +158,7 @@ Cases worked from the plan and the specification
        three. Needs a near-linear pair and far less net leakage.
      - ``sustained`` bench (copies of the network at +-150 mV on the stage's operating point), own row
        ``sustained_shift``.
-     - open: 70.6 mV at ss_hot after three attempts (doc/attempts/), listed
+     - open: 80.3 mV at ss_hot after three attempts (doc/attempts/), listed
    * - SC-3
      - Top headroom has no allowance for a +30 mV output CM error.
      - serious

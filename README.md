@@ -79,7 +79,7 @@ The project's own rows, same run:
 | gain_after_startup (V/V) | 7.88 to 8.12 | 7.979 | 7.979 | 7.964 | 7.982 | 7.974 | met |
 | gain_after_slow_startup, 100 us ramp (V/V) | 7.88 to 8.12 | 7.977 | 7.978 | 7.962 | 7.980 | 7.971 | met |
 | gain_cm_shifted, output CM -30/+30 mV (V/V) | 7.88 to 8.12 | 7.978/7.973 | 7.978/7.974 | 7.967/7.904 | 7.981/7.979 | 7.975/7.964 | met |
-| sustained_shift (mV) | 20 max | 8.1 | 2.3 | 70.6 | 40.8 | 58.0 | missed at ss_hot, ff_cold, ff_hot; out of reach after three attempts |
+| sustained_shift (mV) | 20 max | 9.6 | 1.5 | 80.3 | 48.8 | 64.8 | missed at ss_hot, ff_cold, ff_hot; out of reach after three attempts |
 | idle_saturation_margin (mV) | 30 min | 61.4 | 38.7 | 38.7 | 78.7 | 37.8 | met |
 | booster_pm (deg) | 60 min | 61.4 | 60.4 | 63.5 | 60.3 | 63.0 | met |
 | highpass_corner (Hz) | 1000 max | 212 | 166 | 53 | 282 | 140 | met |
@@ -92,8 +92,8 @@ At the crossing fast, 125 C, 1.14 V (own rows): gain 7.961, DC gain 69.5 dB, set
 own configuration (`signoff run signoff/hakra_core.toml`, same day) passes DRC, LVS (51 devices), extraction, its
 planted layout fault, and `core_dc_gain` on the extracted core: 69.8 (ss_hot) to 72.8 dB; SIGNOFF PASS.
 
-Figures the run prints beside its rows (same run): the input pair's gate current per side is 2.6 (ss_cold) to
-35 pA (ff_hot); each pseudo-resistor passes 22 to 60 pA with 150 mV across; at 125 C the summing nodes sit 51 to
+Figures the run prints beside its rows (same run): the input pair's gate current per side is 2.6 (ss_hot) to
+30 pA (ff_hot); each pseudo-resistor passes 22 to 60 pA with 150 mV across; at 125 C the summing nodes sit 51 to
 59 mV from their outputs (junction leakage into the pairs' midpoints). The differential output offset over the
 mismatch samples is within -21 to +9 mV at -40 and 27 C but reaches -53 to +81 mV at ss_hot and -43 to +45 mV at
 ff_hot, from the two sides' pseudo-resistor drops; the specification sets no offset limit, and the offset is listed

@@ -50,8 +50,8 @@ its figures are held to every row of signoff/hakra.limits.toml and signoff/hakra
 | ss_cold_1v26 | por | por_held_1us | por.pulse_ok_1us | 1 | >= 1 | met |
 | ss_cold_1v26 | por | por_release_1us | por.release_us_1us | 5.081 | 1 to 6 | met |
 | ss_cold_1v26 | por | por_release_vdd_100us | por.vdd_release_v_100us | 1.142 | >= 0.78 | met |
-| ss_cold_1v26 | pseudores | summing_node_leakage | pseudores.i_net_pa | 3.041 | <= 20 | met |
-| ss_cold_1v26 | pseudores | pseudo_resistor | pseudores.r_mohm | 2064 | >= 530 | met |
+| ss_cold_1v26 | pseudores | summing_node_leakage | pseudores.i_net_pa | 3.03 | <= 20 | met |
+| ss_cold_1v26 | pseudores | pseudo_resistor | pseudores.r_mohm | 2062 | >= 530 | met |
 | ss_cold_1v26 | step | gain | step.gain | 7.981 | 7.88 to 8.12 | met |
 | ss_cold_1v26 | step | settling | step.settle_ns | 36.28 | <= 60 | met |
 | ss_cold_1v26 | step | settling_stretch | step.settle_ns | 36.28 | <= 40 | met |

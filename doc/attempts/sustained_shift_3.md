@@ -6,7 +6,7 @@ well on VDD, reset switch 0.15/0.13 um PMOS (doc/architecture.md, revision 3a).
 
 Run: `signoff run signoff/hakra.toml` with the extracted core, five corners (README names the run and its figures).
 
-Result: the net current into each summing node is 0.1 to 13 pA, but the shift is 10 to 85 mV (worst at ss_hot).
+Result: the net current into each summing node is 1.2 to 10 pA, but the shift is 1.5 to 80 mV (worst at ss_hot).
 
 Cause: the pair saturates within about 100 mV at about 40 pA, so under +-150 mV its mean current barely moves with
 the summing node's level: the shift is the net current over the pair's saturated output conductance. At 125 C the
