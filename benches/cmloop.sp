@@ -56,4 +56,11 @@ end
 .include tian_probe.inc
 xprobe outp outn senp senn tian_probe phase=0
 
+* loop gain against frequency for the datasheet plot (tools/plot_datasheet.py)
+.control
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt loop_mag loop_phase
+.endc
+
 .end

@@ -17,6 +17,10 @@ REPLICAS = [
     ("openloop", "xr9", "hakra_core", "XM9"),
     ("pseudores", "xsink", "hakra_bias", "XNIP"),
     ("sustained", "xsink", "hakra_bias", "XNIP"),
+    ("../model/decks/devnoise", "xr1", "hakra_core", "XM1"),
+    ("../model/decks/devnoise", "xr3", "hakra_core", "XM3"),
+    ("../model/decks/devnoise", "xr3c", "hakra_core", "XM3C"),
+    ("../model/decks/devnoise", "xr9", "hakra_core", "XM9"),
 ]
 
 

@@ -1,0 +1,1 @@
+"""HAKRA behavioural model"""
