@@ -3,7 +3,7 @@
 CONFIG := signoff/hakra.toml
 PYTHON ?= python3
 
-.PHONY: step test signoff pytest rules corners crossings clean gds layout_png
+.PHONY: step test signoff pytest rules corners crossings clean gds layout_png model-sweep plots por-trip
 
 # step at typical, with its plot
 step:
@@ -46,6 +46,21 @@ build/magic/hakra_core.gds: layout/hakra_core.tcl
 build/gds/hakra_core.gds: build/magic/hakra_core.gds layout/add_extblock.py
 	mkdir -p build/gds
 	klayout -b -r layout/add_extblock.py -rd src=$< -rd dst=$@
+
+# the power-on detector's trip at the corners, crossings, sf and fs, and 100 fixed-seed samples; writes doc/por_trip.md
+por-trip:
+	$(PYTHON) tools/por_trip.py --samples 100
+
+# the model's settling against load, step size and source resistance, parameters fitted at the five corners
+model-sweep:
+	signoff sim $(CONFIG) model -j 5 --out build/model_sweep
+	$(PYTHON) model/sweep.py build/model_sweep/spec/model \
+	  --source "signoff sim $(CONFIG) model, five corners, extracted core"
+
+# the datasheet's plots, from the waveforms of the last signoff run
+RUN ?= the last signoff run of $(CONFIG)
+plots:
+	$(PYTHON) tools/plot_datasheet.py build/signoff/hakra/spec --run "$(RUN)"
 
 layout_png: build/gds/hakra_core.gds layout/plot_layout.py
 	klayout -b -r layout/plot_layout.py -rd gds=$< -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=doc/hakra_core_layout.png

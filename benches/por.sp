@@ -20,7 +20,7 @@ cw2 rstb 0 5f
 .option gmin=1e-15
 
 .control
-save vdd rst rstb vdd#branch
+save vdd rst rstb vdd#branch xpor.holdb
 
 * DC operating point at the final VDD: it must be the released state
 op
@@ -63,10 +63,16 @@ meas tran t_rel_s when d=0 fall=1 from=t05_s
 meas tran t_h_s when h=0 fall=1 from=t05_s
 meas tran h05_s find h at=t05_s
 meas tran vdd_rel_s find v(vdd) at=t_rel_s
+* trip: the detector's output holdb rises through VDD/2 and lets the timer go; the release must not wait on a
+* VDD above the supply's 1.14 V low end
+let dtrip = v(xpor.holdb)-0.5*v(vdd)
+meas tran t_trip_s when dtrip=0 rise=1 from=t05_s
+meas tran vdd_trip_s find v(vdd) at=t_trip_s
 meas tran rst_after_s max v(rst) from='t_rel_s+1u' to=200u
 let release_us_100us = (t_rel_s-t90_s)*1e6
 let vdd_release_v_100us = vdd_rel_s
 let pulse_ok_100us = (h05_s gt 0) and (t_rel_s-t_h_s lt 50e-9)
 let rst_after_v_100us = rst_after_s
-print release_us_100us vdd_release_v_100us pulse_ok_100us rst_after_v_100us
+let vdd_trip_v_100us = vdd_trip_s
+print release_us_100us vdd_release_v_100us pulse_ok_100us rst_after_v_100us vdd_trip_v_100us
 .endc

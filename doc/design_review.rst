@@ -309,9 +309,10 @@ Cases worked from the plan and the specification
      - serious
      - The detector's own current also follows rhigh and cancels most of it (doc/failures.md): simulated release
        on the 100 us ramp at 0.80 V (ff, 125 C) to 1.135 V (ss, -40 C, where the trip is about 1.08 V) over the five
-       corners and the four crossings. The sf and fs corners and the trip's mismatch are not simulated.
-     - ``por`` bench, rows ``por_release_1us``, ``por_held_*``, ``por_release_vdd_100us``; crossings.
-     - open in part: ``por_trip_sf_fs_mismatch`` in signoff/pending
+       corners and the four crossings. The sf and fs corners and 100 fixed-seed mismatch samples at the two ends
+       are run by ``make por-trip`` (doc/por_trip.md): trip 0.756 to 1.095 V, 44.7 mV under 1.14 V at worst.
+     - ``por`` bench, rows ``por_release_1us``, ``por_held_*``, ``por_release_vdd_100us``; crossings; ``make por-trip``.
+     - met: 0 of 225 runs miss; the lowest release is 0.7804 V against 0.78 V (ff, 125 C, 1.14 V, sample 26)
    * - RA-3
      - The injector's current rises with temperature while the pair's falls, and p+ junctions on the node leak at
        125 C: the summing node sits 52-121 mV above the output CM at 125 C in the reviewer's deck.

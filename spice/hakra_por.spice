@@ -2,8 +2,8 @@
 * rst is high (rstb low) until VDD has passed the detector's trip and the RC timer has run out.
 .subckt hakra_por vdd vss rst rstb
 
-* supply detector: the tap sits near 0.5 VDD and trips XMD near 0.88 V at typical (about 0.78 to 1.08 V over the corners and
-* crossings, from the por bench's release on the 100 us ramp less the timer).
+* supply detector: the tap sits near 0.5 VDD and trips XMD near 0.88 V at typical (0.76 to 1.08 V over the corners, the
+* crossings and the mixed corners sf and fs, and up to 1.095 V under mismatch at ss, -40 C: doc/por_trip.md).
 * The upper leg and the load XRL are rhigh, the lower leg is mostly rppd: when rhigh falls (hot, low corner) the
 * load current rises and lifts XMD's gate voltage at the trip, and the tap ratio rises by about as much, so the two cancel.
 XRA vdd tap vss rhigh w=0.5u l=364u b=0

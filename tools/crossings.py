@@ -56,12 +56,13 @@ def rows():
 
 def deck_text(bench, crossing):
     process, vdd, temp, passives = ALL[crossing]
-    cells = tomllib.loads((ROOT / "signoff/hakra.toml").read_text())["library"]["cells"]
+    config = tomllib.loads((ROOT / "signoff/hakra.toml").read_text())
+    cells, options = config["library"]["cells"], config["spice"]["options"]
     lines = [f"* {bench} at the crossing {crossing}"]
     lines += [f".lib {MODELS}/cornerMOSlv.lib mos_{process}", f".lib {MODELS}/cornerMOShv.lib mos_{process}",
               f".lib {MODELS}/cornerRES.lib res_{passives}", f".lib {MODELS}/cornerCAP.lib cap_{passives}",
               f".lib {MODELS}/cornerHBT.lib hbt_{passives}", f".lib {MODELS}/cornerDIO.lib dio_{process}",
-              ".option seed=1 reltol=1e-4 method=gear", f".temp {temp}", f".param vdd={vdd}"]
+              f".option seed=1 {options}", f".temp {temp}", f".param vdd={vdd}"]
     lines += [f".include {ROOT}/spice/{cell}.spice" for cell in cells]
     lines += [f".include {ROOT}/spice/hakra.spice"]
     body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()[1:]

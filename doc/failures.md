@@ -273,3 +273,29 @@ To give the CMFB sources more current at ss_cold, the PMOS reference was widened
 (the sink reference, the CMFB replica, the booster tails and the cascode-gate source XMX1) then ran 8 % low, and the
 input pair's margin at ff_hot fell to 22.5 mV (opcheck, schematic). Fix taken instead: the fixed sources themselves
 from 500 to 460 um, one change in the layout's source row.
+
+## Fold reference against the resistor corner
+With the fold reference made as 20 uA x 8 kohm of rppd, the top PMOS cascode was 10.3 mV into triode at the top of
+full scale at ss_cold, and the sources XM3/XM4 kept only 7.0 mV (ss, 125 C, 1.14 V, bcs) and 29.3 mV (ff, 125 C,
+1.14 V) of idle margin (tools/crossings.py). Cause: the sources' VSD is the reference's drop, which followed the
+resistor corner (1.2 to 1 between wcs and bcs) and rose only 0.16 mV/K, while their saturation voltage follows the
+transistors and temperature (113 mV at -40 C, 173 to 176 mV at 125 C). Fix: a PMOS of the sources' length in triode
+on top of the cascode-gate diode (self-cascode, 2.65/0.3 um); its drop is 158 mV at ss_cold and 206 to 211 mV at
+125 C and 1.14 V. The 40 ns settling stretch at ss_hot stays out of reach (doc/attempts/fold_reference_1.md to _3.md).
+
+## Crossing decks without the stage's options
+tools/crossings.py wrote `.option reltol=1e-4 method=gear` without `rshunt=1e14`, so pseudores at ss, -40 C, 1.26 V
+fell back to ngspice's transient operating point and read 9.95e6 Mohm. Fix: the tool takes the options from
+signoff/hakra.toml's [spice] table, as signoff does.
+
+## Model 13.6 % slow of the transistors at slow and hot
+The model's first run (`signoff sim signoff/hakra.toml model`, five corners, extracted core) agreed with the
+transistors' 37.5 mV step within 0.7 to 6.4 % at four corners, but at ss_hot it gave 45.0 ns against 52.1 ns. The
+step deck rerun at ss_hot with a 3.75 mV step settles in 40.0 ns, so the extra 12 ns belong to the large step alone:
+with `outp` settled at 0.849 V the boosted cascode XM6 has 78 mV across it (fold node at 0.927 V), its booster
+output `gbp` sits 15 mV below the value that the small step scales to and creeps there over about 40 ns, and the
+output common mode dips 3.3 mV and returns with the same slow tail. A two-pole loop with a slew limit cannot hold a
+gain that changes with the output level. Not fixed in the model; it stays within the 15 % row, and the datasheet
+says which part of the step it leaves out. A fit over 10 kHz to 50 MHz follows the small-signal loop more closely
+(39.9 ns at ss_hot, as the 3.75 mV step) but then misses the 37.5 mV step by 24 %; the fit keeps 10 kHz to 300 MHz.
+
