@@ -9,14 +9,12 @@ XRT ibias nmi vss rppd w=1u l=5.8u b=0
 
 * fold reference: the boosters hold the fold nodes here. A PMOS in triode on top of the cascode-gate diode XMPD
 * (a self-cascode): its drop follows the sources' saturation voltage with temperature and does not move with the
-* resistor corner; L = 0.3 um as the sources; W = 2.65 um puts 0.205 V under vdd at ss, 125 C (the sources' 0.173 V
+* resistor corner; L = 0.3 um as the sources; W = 2.8 um puts about 0.2 V under vdd at 125 C (the sources' 0.173 V
 * of saturation voltage plus 30 mV) and 0.16 V at ss, -40 C, where the PMOS cascode needs the room at full scale
-XMF vdd vbpc vfref vdd sg13_lv_pmos w=2.65u l=0.3u ng=1
+XMF vdd vbpc vfref vdd sg13_lv_pmos w=2.8u l=0.3u ng=1
 * PMOS cascode gate: a diode matched to the reference cascode, below vfref, so the PMOS references see the fold nodes' VSD
 XMPD vbpc vbpc vfref vdd sg13_lv_pmos w=20u l=0.3u ng=2
-* its 20 uA sink is cascoded on vbnc, like the PMOS reference's feed, so the drop moves less with VDD
-XNPDC vbpc vbnc npd vss sg13_lv_nmos w=10u l=0.5u ng=1
-XNPD npd ibias vss vss sg13_lv_nmos w=25.6u l=1u ng=2
+XNPD vbpc ibias vss vss sg13_lv_nmos w=25.6u l=1u ng=2
 
 * PMOS reference, 1.1 units of the sources, so the fixed sources carry 23/1.1 x 20 uA, 460 uA at tt as measured
 * (W/L 67 per 20 uA, weak inversion); cascoded on vbpc
