@@ -26,9 +26,7 @@ rsn sn vinn 500
 cl1 outp 0 2p
 cl2 outn 0 2p
 
-* the fold reference and the PMOS cascode gate start near their idle values: from ngspice's zero
-* starting guess the DC solve of the self-cascode reference can fall back to a transient operating point
-.nodeset v(sump)={vcm+cmshift} v(sumn)={vcm+cmshift} v(vfref)={vdd-0.18} v(vbpc)={vdd-0.62}
+.nodeset v(sump)={vcm+cmshift} v(sumn)={vcm+cmshift}
 * picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage
 .option gmin=1e-15
 .control

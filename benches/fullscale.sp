@@ -17,9 +17,7 @@ rsn sn vinn 500
 cl1 outp 0 2p
 cl2 outn 0 2p
 
-* the fold reference and the PMOS cascode gate start near their idle values: from ngspice's zero
-* starting guess the DC solve of the self-cascode reference can fall back to a transient operating point
-.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(xdut.vfref)={vdd-0.18} v(xdut.vbpc)={vdd-0.62}
+.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm}
 * picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage
 .option gmin=1e-15
 .control

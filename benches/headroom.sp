@@ -33,9 +33,7 @@ xr6 d6 g6 s6 vdd sg13_lv_pmos w=150u l=0.3u ng=15
 eds da 0 xdut.xcore.sa 0 1
 xrs da outn 0 0 sg13_lv_nmos w=2u l=3u ng=1
 
-* the fold reference and the PMOS cascode gate start near their idle values: from ngspice's zero
-* starting guess the DC solve of the self-cascode reference can fall back to a transient operating point
-.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(xdut.vfref)={vdd-0.18} v(xdut.vbpc)={vdd-0.62}
+.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm}
 * picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage
 .option gmin=1e-15
 .control

@@ -19,9 +19,7 @@ cl2 outn 0 2p
 
 * gigaohm nodes: a gmin of 1e-12 would carry as much as the pseudo-resistors
 .option gmin=1e-15
-* the fold reference and the PMOS cascode gate start near their idle values: from ngspice's zero
-* starting guess the DC solve of the self-cascode reference can fall back to a transient operating point
-.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm} v(xdut.vfref)={vdd-0.18} v(xdut.vbpc)={vdd-0.62}
+.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm}
 
 .control
 ac dec 20 0.1 1e6

@@ -44,9 +44,7 @@ xcl vinp vinn xdut.sump xdut.sumn outp outn vdd shift xdut.rstb ib sigcopy dout=
 
 * gigaohm nodes: a gmin of 1e-12 would carry as much as the leakage
 .option gmin=1e-15
-* the fold reference and the PMOS cascode gate start near their idle values: from ngspice's zero
-* starting guess the DC solve of the self-cascode reference can fall back to a transient operating point
-.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(xdut.vfref)={vdd-0.18} v(xdut.vbpc)={vdd-0.62}
+.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm}
 
 .control
 dc vshift -0.3 0.3 2m

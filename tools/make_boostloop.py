@@ -64,9 +64,7 @@ def main():
     deck += SOURCE_AND_LOADS
     deck += [
         "* Newton misses the operating point from its default start at slow and cold; it starts here instead",
-        "* the fold reference and the PMOS cascode gate start near their idle values: from ngspice's zero",
-        "* starting guess the DC solve of the self-cascode reference can fall back to a transient operating point",
-        ".nodeset v(sump)={vcm} v(sumn)={vcm} v(outp)={vcm} v(outn)={vcm} v(vfref)={vdd-0.18} v(vbpc)={vdd-0.62}",
+        ".nodeset v(sump)={vcm} v(sumn)={vcm} v(outp)={vcm} v(outn)={vcm}",
         "* picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage",
         ".option gmin=1e-15",
         "",

@@ -49,9 +49,7 @@ Every reference device runs at the VDS of the device it is copied to: low-voltag
 plus cascode, the cascode gate from a stacked diode or a resistor drop), so the tail, sources, sinks and boosters
 follow the 20 uA bench current within a few percent at every corner. The tail reference keeps its series rppd
 resistor, sized so that its VDS equals the tail's at the input common mode. vbn0 and vbnc come from the same NMOS
-reference. vfref = VDD - 10 uA x 18 kohm in the plan; as built it is the drop of a triode PMOS on top of the PMOS
-cascode-gate diode (a self-cascode, 20 uA), which follows the sources' saturation voltage with temperature and not
-the resistor corner (doc/failures.md, Fold reference against the resistor corner). ipr is a 100 nA copy of the bench current for the pseudo-resistors
+reference. vfref = VDD - 10 uA x 18 kohm. ipr is a 100 nA copy of the bench current for the pseudo-resistors
 (20 uA divided by 200 in two mirrors).
 
 ## Summing nodes and start-up (revision 3a, as built)

@@ -274,14 +274,17 @@ To give the CMFB sources more current at ss_cold, the PMOS reference was widened
 input pair's margin at ff_hot fell to 22.5 mV (opcheck, schematic). Fix taken instead: the fixed sources themselves
 from 500 to 460 um, one change in the layout's source row.
 
-## Fold reference against the resistor corner
-With the fold reference made as 20 uA x 8 kohm of rppd, the top PMOS cascode was 10.3 mV into triode at the top of
-full scale at ss_cold, and the sources XM3/XM4 kept only 7.0 mV (ss, 125 C, 1.14 V, bcs) and 29.3 mV (ff, 125 C,
-1.14 V) of idle margin (tools/crossings.py). Cause: the sources' VSD is the reference's drop, which followed the
-resistor corner (1.2 to 1 between wcs and bcs) and rose only 0.16 mV/K, while their saturation voltage follows the
-transistors and temperature (113 mV at -40 C, 173 to 176 mV at 125 C). Fix: a PMOS of the sources' length in triode
-on top of the cascode-gate diode (self-cascode, 2.65/0.3 um); its drop is 158 mV at ss_cold and 206 to 211 mV at
-125 C and 1.14 V. The 40 ns settling stretch at ss_hot stays out of reach (doc/attempts/fold_reference_1.md to _3.md).
+## Fold reference against the resistor corner (trial, not taken)
+With the fold reference made as 20 uA x 8 kohm of rppd, the top PMOS cascode is 10.3 mV into triode at the top of
+full scale at ss_cold, and the sources XM3/XM4 keep only 7.0 mV (ss, 125 C, 1.14 V, bcs) and 29.3 mV (ff, 125 C,
+1.14 V) of idle margin (tools/crossings.py). Cause: the sources' VSD is the reference's drop, which follows the
+resistor corner (1.2 to 1 between wcs and bcs) and rises only 0.16 mV/K, while their saturation voltage follows the
+transistors and temperature (113 mV at -40 C, 173 to 176 mV at 125 C). A self-cascode reference (a triode PMOS of
+the sources' length on top of the cascode-gate diode) met both ends on every bench, but the stage's DC solve then
+fell back to ngspice's transient operating point in ten to fifteen runs of the sign-off set, once with unsettled
+pseudo-resistor copies that read 9.67e6 Mohm; starting values, the KLU solver and a longer transient operating point
+did not cure it. Not taken; the resistor stays (doc/attempts/fold_reference_1.md to _3.md), and the misses are
+listed.
 
 ## Crossing decks without the stage's options
 tools/crossings.py wrote `.option reltol=1e-4 method=gear` without `rshunt=1e14`, so pseudores at ss, -40 C, 1.26 V

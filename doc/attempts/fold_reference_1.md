@@ -42,3 +42,15 @@ of VSD, which leaves the PMOS cascode 88 mV (1.14 - 0.849 - 0.203 V) at the top 
 saturation voltage; the step settles within 40 ns only with about 135 mV of drop (attempt 2). The drop still runs
 5 to 6 mV higher at fast than at slow at 125 C (the cascoded NMOS copy carries 12 % more there), which leaves
 3.3 mV of idle margin at ss_hot_bcs and 4.7 ns of settling at ff_hot, 1.14 V (2.35 ns on the schematic).
+
+Full run: `signoff run signoff/hakra.toml` with this attempt fell back to ngspice's transient operating point in
+the highpass bench at ff_cold (no high-pass corner found) and in eleven mismatch samples and three ss_cold benches,
+because the cascoded feed XNPDC closed a loop through vbnc, vbp and vbpc. With the feed left plain and XMF at 2.8 um
+(`signoff sim`, extracted core: settle_ns 49.4 ns at ss_hot, 55.8 ns at ff_hot and 1.14 V; sat_margin_mv 32.4 to
+56.1 mV at the five corners and 33.7 to 54.7 mV at the crossings; top_cascode_mv 19.3 mV at ss_cold), and with vfref
+and vbpc started near their idle values, a second full run met every binding row, but its DC solve still fell back
+in ten runs, and in pseudores at ss_cold the fallback left the pseudo-resistor copies unsettled: 9.67e6 Mohm and
+0.42 pA, against 2118 Mohm and 2.8 pA when the same bench solves directly. Other starting values, the KLU solver
+and a longer transient operating point (20 and 100 ms) moved the fallbacks between benches or failed the run. A
+picoampere bench whose operating point cannot be trusted does not judge its row, so the attempt is not taken; the
+resistor reference, whose runs solve directly in every bench that reads a gigaohm node, stays.

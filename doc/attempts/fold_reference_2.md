@@ -1,6 +1,6 @@
 # Fold reference, attempt 2: short fold reference resistor (the settling end)
 
-Design: hakra_bias as before attempt 1, with the fold reference resistor XRF shortened from rppd 1/31 um to 1/18 um
+Design: hakra_bias with the resistor fold reference (as before attempt 1), with the fold reference resistor XRF shortened from rppd 1/31 um to 1/18 um
 (20 uA x about 4.6 kohm), so that at ss_hot the PMOS cascode keeps its 170 mV of saturation voltage at the top of
 full scale (1.14 - 0.849 V = 291 mV, less 170 mV, leaves about 120 mV for the drop).
 
