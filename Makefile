@@ -3,7 +3,7 @@
 CONFIG := signoff/hakra.toml
 PYTHON ?= python3
 
-.PHONY: step test signoff pytest rules corners crossings clean gds layout_png model-sweep plots por-trip
+.PHONY: step test signoff pytest rules corners crossings clean gds layout_png model-sweep plots por-trip results
 
 # step at typical, with its plot
 step:
@@ -57,8 +57,13 @@ model-sweep:
 	$(PYTHON) model/sweep.py build/model_sweep/spec/model \
 	  --source "signoff sim $(CONFIG) model, five corners, extracted core"
 
-# the datasheet's plots, from the waveforms of the last signoff run
 RUN ?= the last signoff run of $(CONFIG)
+
+# the generated tables of README.md and doc/datasheet.md, from the last signoff run
+results:
+	$(PYTHON) tools/results_tables.py --run "$(RUN)"
+
+# the datasheet's plots, from the waveforms of the last signoff run
 plots:
 	$(PYTHON) tools/plot_datasheet.py build/signoff/hakra/spec --run "$(RUN)"
 

@@ -255,7 +255,8 @@ Cases worked from the plan and the specification
      - M3 at W/L 67 per unit; fold reference 8 kohm x 20 uA; M5 runs in triode at the top of full scale and the
        booster holds the fold node.
      - ``gain``, ``gain_cm_shifted`` at ss_hot; ``opcheck``.
-     - met: gain 7.965 at ss_hot; crossing ss, 125 C, bcs misses the idle margin (7.0 mV), listed
+     - met: gain 7.965 at ss_hot; crossing ss, 125 C, bcs misses the idle margin (7.0 mV), listed after three
+       fold-reference attempts (doc/attempts/fold_reference_1.md to _3.md)
    * - RR-5
      - R_up at the top of full scale with a 30-40 dB booster is 0.16-0.5 Mohm at ss, 125 C, not 5 Mohm.
      - minor

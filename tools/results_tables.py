@@ -9,6 +9,9 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+# where a bench's figures come from; every other bench simulates the stage with the extracted core
+SOURCES = {"model": "model against extracted core", "boostloop": "schematic copy of the core",
+           "por": "schematic (hakra_por)"}
 SAMPLE = re.compile(r"sample[ _#]?(\d+)")
 AT = re.compile(r"(\w+)=(\S+)")
 
@@ -45,14 +48,24 @@ def read_values(spec):
 
 
 def statuses(report):
-    """row name -> status text, from the run's report.json"""
-    data = json.loads(pathlib.Path(report).read_text())
+    """row name -> status text, from the run's report.json (stretch rows from its notes)"""
+    path = pathlib.Path(report)
+    if not path.is_file():
+        raise SystemExit(f"results: no {path}; run signoff first")
+    data = json.loads(path.read_text())
+    spec = data.get("checks", {}).get("spec")
+    if not spec:
+        raise SystemExit(f"results: {path} has no spec check")
     found = {}
-    for check in data.get("checks", []):
-        for item in check.get("items", []):
-            name = str(item.get("name", ""))
-            if name.startswith("spec:"):
-                found[name[5:]] = item
+    for item in spec.get("items", []):
+        status = {"pass": "met", "fail": "missed"}.get(item.get("status"), str(item.get("status")))
+        if item.get("pending"):
+            status += ", on signoff/pending"
+        found[item["name"]] = status
+    for note in spec.get("notes", []):
+        match = re.match(r"stretch row (\w+), (met|missed)", note)
+        if match:
+            found[match.group(1)] = f"{match.group(2)} (stretch, gates nothing)"
     return data, found
 
 
@@ -88,17 +101,17 @@ def cell(entries):
 
 
 def results_table(rows, values, found):
-    lines = ["| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| row | limit | unit | from | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         entries = values.get(row["name"], [])
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         if row.get("at"):
             name += " at " + ", ".join(f"{k} = {v}" for k, v in row["at"].items())
-        status = found.get(row["name"], {}).get("status", "not in the report")
+        status = found.get(row["name"], "not in the report")
         corners = [cell([e for e in entries if e[0] == c]) for c in CORNERS]
-        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(corners)
-                     + f" | {status} |")
+        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {SOURCES.get(row['figure'].split('.')[0], 'extracted core')} | "
+                     + " | ".join(corners) + f" | {status} |")
     return "\n".join(lines)
 
 
@@ -112,7 +125,7 @@ def crossings_table(rows):
             crossing, _, row, _, value, _, result = parts
             if crossing not in crossings:
                 crossings.append(crossing)
-            found[(row, crossing)] = value + ("" if result == "met" else f" ({result})")
+            found[(row, crossing)] = value + ("" if result == "met" else f", {result}")
     names = [r["name"] for r in rows if any((r["name"], c) in found for c in crossings)]
     lines = ["| row | " + " | ".join(crossings) + " |", "|---|" + "---|" * len(crossings)]
     for name in names:
@@ -164,6 +177,74 @@ def headroom_table(spec):
     return "\n".join(lines)
 
 
+def corner_figures(spec, bench, corner):
+    merged = {}
+    for log in sorted((pathlib.Path(spec) / bench / corner).glob("*.log")):
+        merged.update(figures_of(log))
+    return merged
+
+
+def extra_table(spec, core_spec):
+    """figures the benches print beside their rows, one column a corner"""
+    lines = ["| figure | bench | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for bench, key, label in (("pseudores", "i_gate_pa", "input pair's gate current per side (pA)"),
+                              ("pseudores", "i150_pa", "pseudo-resistor current at 150 mV (pA)"),
+                              ("pseudores", "v_across_mv", "summing node to output at idle (mV)"),
+                              ("opcheck", "i_tail_ua", "tail current (uA)"),
+                              ("opcheck", "i_source_ua", "PMOS source current per side (uA)"),
+                              ("openloop", "r_up_kohm", "output resistance up (kohm)"),
+                              ("openloop", "r_dn_kohm", "output resistance down (kohm)"),
+                              ("step", "cm_dev_mv", "output CM excursion 60 ns after the step (mV)"),
+                              ("dmloop", "ugf_mhz", "differential loop crossover (MHz)"),
+                              ("cmloop", "ugf_mhz", "common-mode loop crossover (MHz)")):
+        row = [corner_figures(spec, bench, c).get(key) for c in CORNERS]
+        if any(v is not None for v in row):
+            lines.append(f"| {label} | {bench} | " + " | ".join("" if v is None else number(v) for v in row) + " |")
+    offsets = []
+    for corner in CORNERS:
+        found = [figures_of(log).get("vod_offset_mv") for log in
+                 sorted((pathlib.Path(spec) / "mismatch").glob(f"{corner}_sample_*/*.log"))]
+        found = [v for v in found if v is not None]
+        offsets.append(f"{number(min(found))} to {number(max(found))}" if found else "")
+    lines.append("| differential output offset, 20 samples (mV) | mismatch | " + " | ".join(offsets) + " |")
+    noise = corner_figures(spec, "noise", "tt")
+    text = "\n".join(lines)
+    if noise:
+        text += (f"\n\nNoise at tt (`noise` bench, 1 kHz to 20 MHz, input-referred): "
+                 f"{number(noise.get('vn_uvrms', float('nan')))} uVrms, with the 500 ohm sources' own share "
+                 f"{number(noise.get('vn_source_uvrms', float('nan')))} uVrms printed apart.")
+    core = pathlib.Path(core_spec) / "values.csv"
+    if core.is_file():
+        with core.open() as handle:
+            records = [r for r in csv.DictReader(handle)]
+        for name in sorted({r["row"] for r in records}):
+            values = [float(r["value"]) for r in records if r["row"] == name]
+            text += (f"\n\nCore configuration, row {name}: {number(min(values))} to {number(max(values))} "
+                     f"{records[0]['unit']} over the corners.")
+    return text
+
+
+def plots_section(run):
+    figures = [
+        ("plots/step_corners.png", f"The 37.5 mV input step at the five corners, 2 pF per side, extracted core (`step` bench "
+                                   f"of {run}); right, the error against the value at 200 ns with the 0.1 % band."),
+        ("plots/loop_gains.png", f"Differential and common-mode loop gains by Tian's method in the closed stage, extracted "
+                                 f"core (`dmloop` and `cmloop` benches of {run})."),
+        ("plots/model_vs_transistors.png", f"The model (dashed) against the transistors (solid) on the 37.5 mV step "
+                                           f"(`model` bench of {run}); the model's figures are the model's."),
+        ("plots/model_sweep.png", f"Settling against load, step size and source resistance, from the model alone "
+                                  f"(model/sweep.py on the parameters fitted by the `model` bench of {run})."),
+        ("hakra_core_layout.png", "The drawn core, 161 x 98 um (layout/hakra_core.tcl, `make layout_png`)."),
+    ]
+    return "\n\n".join(f"![{path}]({path})\n\n{caption}" for path, caption in figures)
+
+
+def sweep_section():
+    text = (ROOT / "doc/model_sweep.md").read_text().splitlines()
+    body = [line.replace("## ", "#### ") for line in text[1:]]
+    return "\n".join(body).strip()
+
+
 def pending_list():
     lines = []
     for line in (ROOT / "signoff/pending").read_text().splitlines():
@@ -185,6 +266,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", default="build/signoff/hakra/spec")
     parser.add_argument("--report", default="build/signoff/hakra/report.json")
+    parser.add_argument("--core-spec", default="build/signoff/hakra_core/spec")
     parser.add_argument("--run", required=True, help="the run named beside the tables")
     arguments = parser.parse_args()
 
@@ -202,13 +284,18 @@ def main():
     results = note + "\n\n" + results_table(rows, values, found)
     crossings = ("At the crossings of the ranges, from doc/crossings.md (`make crossings`, schematic, outside "
                  "CI):\n\n" + crossings_table(rows))
+    extra = (f"Figures the benches print beside their rows, from {arguments.run}:\n\n"
+             + extra_table(arguments.spec, arguments.core_spec))
     for path in (ROOT / "README.md", ROOT / "doc/datasheet.md"):
         replace(path, "results", results + "\n\n" + crossings)
+        replace(path, "extra", extra)
     datasheet = ROOT / "doc/datasheet.md"
     replace(datasheet, "headroom", f"From the `headroom` bench of {arguments.run}:\n\n" + headroom_table(arguments.spec))
     replace(datasheet, "model", f"The model's figures, from the `model` bench of {arguments.run}:\n\n"
             + model_table(arguments.spec))
     replace(datasheet, "pending", pending_list())
+    replace(datasheet, "plots", plots_section(arguments.run))
+    replace(datasheet, "sweep", sweep_section())
     print("results: wrote README.md and doc/datasheet.md", flush=True)
 
 
