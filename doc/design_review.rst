@@ -76,7 +76,8 @@ Review of the plan
      - minor
      - One mismatch run per sample for both figures, short transients.
      - ``.ci/run`` prints its wall time.
-     - done: ``.ci/run`` takes 351 s on 8 cores, both configurations included
+     - done: ``.ci/run`` takes 443 s on 8 cores, both configurations, the model bench (five corners) and its
+       planted fault included
 
 Review of the revised core
 --------------------------
