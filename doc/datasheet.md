@@ -196,7 +196,7 @@ The model's figures, from the `model` bench of signoff run signoff/hakra.toml of
 The model follows the transistors within 0.7 to 6.4 % at four corners. At ss_hot it is 13.6 % quick: a 3.75 mV
 step of the transistors settles in 40.0 ns there, close to the model's small-signal settling, while the 37.5 mV step
 takes 52.1 ns because the boosted PMOS cascode of the high side ends with 78 mV across it and its booster recovers
-over about 40 ns (doc/failures.md, Model 13.6 % slow of the transistors at slow and hot). A loop whose gain changes
+over about 40 ns (doc/failures.md, Model 13.6 % quicker than the transistors at slow and hot). A loop whose gain changes
 with the output level is outside a two-pole model, so the model's figures for large steps at slow and hot are
 optimistic. The model's noise counts the input pair and the folding branch's loads only (23 to 30 uVrms); the
 `noise` bench on the whole stage gives 39.9 uVrms at tt, the rest coming from the cascodes, the CMFB devices, the

@@ -291,7 +291,7 @@ tools/crossings.py wrote `.option reltol=1e-4 method=gear` without `rshunt=1e14`
 fell back to ngspice's transient operating point and read 9.95e6 Mohm. Fix: the tool takes the options from
 signoff/hakra.toml's [spice] table, as signoff does.
 
-## Model 13.6 % slow of the transistors at slow and hot
+## Model 13.6 % quicker than the transistors at slow and hot
 The model's first run (`signoff sim signoff/hakra.toml model`, five corners, extracted core) agreed with the
 transistors' 37.5 mV step within 0.7 to 6.4 % at four corners, but at ss_hot it gave 45.0 ns against 52.1 ns. The
 step deck rerun at ss_hot with a 3.75 mV step settles in 40.0 ns, so the extra 12 ns belong to the large step alone:
