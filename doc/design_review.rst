@@ -274,8 +274,9 @@ Cases worked from the plan and the specification
      - The booster's PMOS tail is out of saturation at 125 C with a wide follower.
      - minor
      - Followers 0.5/1 um (about 0.53 V of shift).
-     - ``opcheck``.
-     - met: booster margin 60.3 deg or more
+     - ``opcheck`` (its replicas include the booster tails XBTN and XBTP).
+     - met: every replicated device keeps 37.8 mV or more at idle; the booster loop itself is judged by
+       ``boostloop`` (60.3 deg or more)
    * - RR-8
      - 12 um2 of input gate leaks 59-63 pA at ff, 125 C; a VDD-gated injector does not track it (cold/hot 0.22
        against 0.75, +64 % from 1.14 to 1.26 V).
@@ -329,7 +330,8 @@ Cases worked from the plan and the specification
      - minor
      - The specification sets no offset limit; the offset over the 20 fixed-seed samples is printed.
      - ``mismatch`` prints ``vod_offset_mv`` at every corner.
-     - printed: -53 to +81 mV at ss_hot, listed (differential_offset_hot)
+     - printed: -53 to +81 mV at ss_hot; no limit in the specification, stated in doc/datasheet.md (Limits and
+       open items)
    * - RA-5
      - 0.15/20 um sink devices are outside the model's fitted L range (0.13 to 10 um).
      - minor

@@ -3,11 +3,14 @@
 
 * master NMOS reference, one tail unit (1/50 of the tail's 1280 um); ibias is also the tail's gate line;
 * every NMOS copy on ibias is drawn at the same density (25.6 um per 20 uA)
-* the series resistor takes 30 mV off its VDS, so it sits near the tail's 0.2 to 0.35 V over the corners
+* the series resistor takes 30 to 35 mV off its VDS, which sits at 0.13 to 0.30 V over the corners; the tail's own
+* VDS at idle runs from 0.13 V (ss_cold) to 0.41 V (ff_hot), so the copy is closest at tt and least close at ss_cold
+* and ff_hot (tail 0.72 to 1.14 mA, opcheck on the extracted core)
 XMNI nmi ibias vss vss sg13_lv_nmos w=25.6u l=1u ng=2
 XRT ibias nmi vss rppd w=1u l=5.8u b=0
 
-* fold reference: 20 uA x 8 kohm below vdd; the boosters hold the fold nodes here
+* fold reference: the diode feed's 20 uA through 31 um of rppd, 0.19 to 0.21 V below vdd over the corners;
+* the boosters hold the fold nodes here
 XRF vdd vfref vss rppd w=1u l=31u b=0
 * PMOS cascode gate: a diode matched to the reference cascode, below vfref, so the PMOS references see the fold nodes' VSD
 XMPD vbpc vbpc vfref vdd sg13_lv_pmos w=20u l=0.3u ng=2
@@ -28,7 +31,7 @@ XMN2 nd2 nd2 vss vss sg13_lv_nmos w=6.4u l=1u ng=1
 * start-up trickle, about 0.5 uA (L = 10 um, the model's longest): without it the loop through vbnc and vbp can rest at zero current
 XMSU vbnc vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
 
-* sink reference, 1/6.5 of the sinks (130 uA in the output branches); 2.5 kohm in series brings its VDS toward the sinks'
+* sink reference, 1/6.5 of the sinks (126 uA in the output branches at tt, 111 to 147 uA over the corners); 2.5 kohm in series brings its VDS toward the sinks'
 XMP5 np5 vbp vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2
 XMP5C vbn0 vbpc np5 vdd sg13_lv_pmos w=20u l=0.3u ng=2
 XRN0 vbn0 nn0 vss rppd w=1u l=9.6u b=0

@@ -80,21 +80,26 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10
     f"osdi {OSDI}/{name}.osdi\n" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"))
 
 
-def run(bench, crossing):
-    folder = ROOT / "build/crossings" / f"{crossing}_{bench}"
+def ngspice_in(folder, deck):
+    """run deck as run.sp in folder with one thread and the kit's models; (exit code, log), log kept as run.log"""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(deck_text(bench, crossing))
+    (folder / "run.sp").write_text(deck)
     proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (folder / "run.log").write_text(log)
+    return proc.returncode, log
+
+
+def run(bench, crossing):
+    returncode, log = ngspice_in(ROOT / "build/crossings" / f"{crossing}_{bench}", deck_text(bench, crossing))
     figures = {}
     for match in re.finditer(r"^(\w+)\s+=\s+(\S+)", log, re.M):
         try:
             figures[match.group(1)] = float(match.group(2))
         except ValueError:
             pass
-    error = proc.returncode != 0 or re.search(r"^Error|no such vector|simulation\(s\) aborted", log, re.M)
+    error = returncode != 0 or re.search(r"^Error|no such vector|simulation\(s\) aborted", log, re.M)
     return bench, crossing, figures, bool(error)
 
 

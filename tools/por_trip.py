@@ -16,12 +16,11 @@ import argparse
 import concurrent.futures
 import re
 import statistics
-import subprocess
 import sys
 import time
 import tomllib
 
-from crossings import CORNERS, CROSSINGS, MODELS, ROOT, SPICEINIT, rows
+from crossings import CORNERS, CROSSINGS, MODELS, ROOT, ngspice_in, rows
 
 # the supply's low end, and the room the trip keeps below it for the layout's resistor ends and wiring, which the
 # schematic lacks
@@ -58,16 +57,11 @@ def deck_text(name, seed):
 def run(name, seed):
     """(figures, error text or None) of one ngspice run in build/por_trip"""
     folder = ROOT / "build/por_trip" / (name if not seed else f"{name}_sample_{seed}")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(deck_text(name, seed))
-    proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    (folder / "run.log").write_text(log)
+    returncode, log = ngspice_in(folder, deck_text(name, seed))
     figures = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+)\s+=\s+([-+.\deE]+)\s*$", log, re.M)}
     error = re.search(r"^.*(Error|no such vector|simulation\(s\) aborted|cannot open|not found).*$", log, re.M)
-    if proc.returncode != 0:
-        return figures, f"ngspice exit {proc.returncode}"
+    if returncode != 0:
+        return figures, f"ngspice exit {returncode}"
     if error:
         return figures, error.group(0).strip()
     missing = [f for f in FIGURES if f not in figures]

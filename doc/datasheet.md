@@ -242,7 +242,7 @@ version: NMOS-input folded cascode, triode CMFB, 2.4 pF in and 0.3 pF across, 2 
 | overdrive allocation | about 0.2 V NMOS, 0.25 V PMOS; more of the room to the PMOS | PMOS sources and cascodes wide, in weak to moderate inversion; the sources' VSD set by a fold reference near 0.17 to 0.2 V; NMOS sinks at about 0.3 V with L = 2 um; the tail kept above its saturation voltage at the lowest input common mode | at 1.14 V there is no room for 0.2 V overdrives on every device; the boosters let the PMOS cascode work with under 0.1 V across it at the top of full scale |
 | channel lengths | L 0.8 um (NMOS), 1.2 um (PMOS) for gain; A0 1.3k to 2.5k | input pair 0.13 um, NMOS cascodes 0.5 um, PMOS 0.3 um with gain boosting, sinks 2 um, tail 1 um; A0 69.8 to 72.9 dB | the short pair keeps the summing nodes' gate leakage and capacitance low; the DC gain comes from the boosters instead of long PMOS devices, which would need more VSD |
 | common-mode level | set by the design, about 0.97 V at 1.8 V | 0.614 VDD from an rppd divider, 0.70 V at 1.14 V | the input pair sits at the output common mode; 0.614 VDD leaves the pair and tail their headroom below and the sources and cascodes theirs above |
-| CMFB | triode sense devices set the tail's gate directly | triode sense pair and a matched triode reference pair degenerate the branches of an error amplifier, which drives part of the PMOS sources | the direct form gave 60 to 110 mV of output common-mode error under mismatch; the error amplifier adds DC gain to the CM loop |
+| CMFB | triode sense devices set the tail's gate directly | triode sense pair and a matched triode reference pair degenerate the branches of an error amplifier, which drives part of the PMOS sources | the review of the plan put the direct form at 60 to 110 mV of output common-mode error under mismatch (doc/design_review.rst, DR-1); the error amplifier adds DC gain to the CM loop |
 | supply rejection | not specified | at least 40 dB at 1 MHz, worst of 20 samples | HAKRA shares its supply with a logic core. The PMOS bias lines are referred to VDD and decoupled to it, the NMOS lines to vss, and the fold reference hangs from VDD, so supply steps reach both sides alike |
 | DC operating point | large resistors across Cf | MOS pseudo-resistor pairs biased from the bench current, a gate-current injector on each summing node, power-on reset switches | resistors of 530 Mohm and more cannot be drawn; the summing nodes must carry only picoamperes |
 | bias | ideal current source, series resistor in the reference branch | 20 uA bench current, low-voltage cascode mirrors; the series resistor matched to the tail's VDS is kept | every copy runs at the VDS of the device it feeds, so currents follow the bench current at every corner |
@@ -250,7 +250,7 @@ version: NMOS-input folded cascode, triode CMFB, 2.4 pF in and 0.3 pF across, 2 
 ## How to use it
 
 Bench current. Feed 20 uA into `ibias` from a source referred to vdd. Every current in the stage is a copy of it:
-the tail (about 0.89 mA at tt), the PMOS sources, the boosters, the CMFB and the pseudo-resistors' 1 uA. The stage
+the tail (0.89 mA at tt, 0.72 to 1.14 mA over the corners, `opcheck` bench of the run above), the PMOS sources, the boosters, the CMFB and the pseudo-resistors' 1 uA. The stage
 was characterised at 20 uA only; the model's sweep of settling against the OTA's current is not provided, and a
 bench current off by more than a few percent has not been run.
 
