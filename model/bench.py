@@ -20,7 +20,8 @@ DECKS = ROOT / "model" / "decks"
 TOP = ROOT / "spice" / "hakra.spice"
 NOISE_DEVICES = ("xm1", "xm3", "xm3c", "xm9")
 NOISE_BAND = (1e3, 20e6)
-FAILURE = re.compile(r"(?im)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*singular matrix.*)$")
+# a transient operating point leaves the picoampere summing nodes unsettled, so it fails the deck too
+FAILURE = re.compile(r"(?im)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*singular matrix.*|.*transient op started.*)$")
 FIGURE = re.compile(r"(?m)^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 # the step bench: 37.5 mV at 20 ns, read 60 ns and 200 ns after it

@@ -222,3 +222,11 @@ def test_the_bench_exits_nonzero_without_its_environment(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], env=env, cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_the_bench_takes_a_transient_operating_point_as_a_failure():
+    from model import bench
+    fallback = (CASES / "direct_op" / "fallback" / "run.log").read_text()
+    direct = (CASES / "direct_op" / "direct" / "run.log").read_text()
+    assert bench.FAILURE.search(fallback)
+    assert not bench.FAILURE.search(direct)

@@ -96,3 +96,111 @@ left for a user who needs the other phase).
 
 Each transient about 3 s, each AC or op run under 1 s on one core at present; the added benches add about 20 runs
 per `signoff run`.
+
+## Revision 4: every part, not only the nominal one (plan, before it is built)
+
+The extracted stage meets its table on nominal devices. Under mismatch at 125 C it does not: the step bench with 20
+fixed-seed samples settles in 61 to 104 ns in 10 of 20 samples at ss_hot, one sample reads a gain of 7.848, and the
+idle differential output there is -53 to +81 mV. output_cm reaches 31.7 mV at ff_cold. The power-on detector holds
+the summing nodes tied to the outputs for microseconds after a 70 mV droop. This revision changes four blocks and the
+benches' DC solve. Ports do not change.
+
+### Summing nodes at 125 C (hakra_fbnet)
+
+Measured on the schematic at ss_hot (op, nominal and seeds 1, 2, 3 and 8): each summing node sits 57 mV above its
+output, 47 mV of it across the output-side pair device, because the two p+ sources on the midpoint leak 5.3 pA each
+at 125 C (a 0.15/10 um PMOS with its well 0.44 V above its diffusions; an n+ diffusion leaks 0.13 pA). The pair
+saturates near 33 pA at 150 mV, so the leakage drives it far into its non-linear range, where a few percent of
+current mismatch is tens of mV. The midpoint copy (NMOS follower 0.5/1 um and matched diode, PMOS mirror 2/1 um) adds
+copy - mid offsets of -12 to +15 mV, which move the pair's gate drive directly. Together they give -37 to +145 mV of
+differential output over the five draws.
+
+NMOS pairs or wells at the node's own potential would remove the junction leakage but also the body effect that keeps
+the replica diode saturated: at 40 pA a finger the NMOS diode has 3 mV of VGS at ff_hot and a PMOS with its well on
+its source 39 mV, both in triode, so the pair would fall far below 530 Mohm. The PMOS pair with wells on VDD stays.
+Instead:
+
+- The midpoint copy is drawn at four times the area and longer L (NMOS 2/4 um, PMOS 4/4 um): sigma(copy - mid) falls
+  from about 8 to about 2 mV. Run on the schematic at ss_hot: copy - mid -3.4 to +3.7 mV, differential output
+  -24 to +29 mV over the same draws.
+- The replica current rises (a larger share of the sink line for XK), so that the pair's saturation current at
+  125 C is several times the midpoint's leakage and the pair works near its linear range. Run at ss_hot with three
+  times the replica current: drop 9 mV, differential output -2.3 to +2.0 mV. The floor sets the limit: the lowest
+  corner's zero-bias resistance must stay at least 15 % above 530 Mohm, and the high-pass corner below 1 kHz. The
+  follower and diode current rises with it so that the replica's draw does not pull the copy off the midpoint.
+- Goal: differential output offset within +-20 mV, worst of 20 samples, at every corner; pseudo_resistor,
+  highpass_corner and summing_node_leakage stay met; the step's gain and settling are met under mismatch.
+- The sustained-signal shift is measured per side under mismatch; its differential part is the new row (at most
+  3 mV, 20 samples). sustained_shift (common mode, out of reach) is kept as it is.
+
+### Fold reference (hakra_bias)
+
+The fold reference resistor (rppd 20 uA x 8 kohm) does not follow the sources' saturation voltage (113 mV at -40 C,
+173 mV at 125 C), so the top cascode has -10.3 mV at the top of full scale at 1.14 V, slow, -40 C. The self-cascode
+reference of doc/attempts/fold_reference_1.md (a PMOS of the sources' length in triode, gate on vbpc, above the
+cascode-gate diode) follows it (0.30 mV/K) and met top_cascode_margin (19.3 mV) and the idle margins at the corners
+and crossings, but the stage's DC solve then fell back to ngspice's transient operating point in ten runs. It is
+taken again with:
+
+- a start-up path that makes the zero-current state of the vbp/vbpc/vbnc loop impossible without relying on the
+  DC solver: a weak always-on injection into the reference diode from a long-L device, sized so that it carries
+  under 2 % of the reference current at every corner, and the PMOS reference's cascoded feed left plain;
+- no nodeset or option change in the benches for it. Every bench resting on the summing nodes' DC must solve its
+  operating point directly at every corner and sample (see DC solve below).
+
+### CMFB error amplifier (hakra_core)
+
+The branch current moves only 2.7 % for 36 mV of output common mode (2.2 kohm of triode sense against about 5 kohm of
+1/gm), so 1 % of branch or mirror mismatch is 13 mV; sigma is 13.1 mV at ff_cold. The revision:
+
+- Triode sense and reference pairs longer (L from 3 to about 10 um, W for about 100 mV across them at the branch
+  current), still in triode at the lowest output (0.55 V at 1.14 V): the sense resistance then dominates the branch
+  device's 1/gm, and the branch current moves about 10 % for 36 mV.
+- Branch devices, their cascodes and the PMOS mirror at four times the area with longer L.
+- The replica follows (reference pair and degeneration matched to the new sense pair), so the branches still sit at
+  the replica's current.
+- Goal: sigma of output CM at most 4 mV at ff_cold (100 samples, outside CI, recorded); output_cm within 30 mV at
+  every corner over 20 samples; pm_cmfb at least 50 deg; idle_saturation_margin at least 30 mV; the sense devices'
+  gate drive at 1.14 V, slow, -40 C stays positive. The extra gate area on the outputs must stay under about 10 % of
+  the 2 pF load.
+
+### Power-on detector (hakra_por)
+
+The detector trips at 1.06 to 1.095 V at ss, -40 C under mismatch, 45 mV under the supply range, so a 70 mV droop
+holds the reset for 5 to 7 us. The revision latches the released state:
+
+- Once the timer has released, a feedback device lowers the detector's threshold (hysteresis), so the detector
+  returns to reset only below a re-arm level of at most 0.8 V and above 0.5 V at every corner and sample. A droop
+  to 1.0 V does not reset the stage; a supply that falls to 0.5 V and returns gets a full power-up reset.
+- The up-trip and the timer keep their present rows (release 1 to 6 us after a 1 us ramp, held from 0.5 V, release
+  at 0.78 V or more on a 100 us ramp).
+- Rows of the project's own: droops from 1.14 to 1.0 V lasting 1 us and 10 us cause no reset at every corner; the
+  whole stage amplifies at its gain within 2 us after the supply returns; a dip to 0.5 V re-arms it.
+
+### DC solve
+
+PR-4 lists ten runs that took ngspice's transient operating point. Each bench whose figure rests on the summing
+nodes' DC must solve directly at every corner and sample. Where a run still falls back, the bench prints a figure
+that fails its row instead of a number from an unsettled node: a post step reads the run's own log and, on a
+transient operating point, reprints every figure of that run as not a number.
+
+### Layout
+
+The core is redrawn where the CMFB changed, with the same matching (common-centroid pair, interdigitated mirrors,
+dummies). The Magic script only draws: its own spacing and short checks go, since the core's DRC and LVS make them.
+Target: 600 lines or fewer.
+
+### Rows of the project's own added by this revision
+
+| row | bench | figure | limit |
+|---|---|---|---|
+| gain_mismatch | step | gain, 20 samples, every corner | 7.88 to 8.12 |
+| settling_mismatch | step | settle_ns, 20 samples, every corner | 60 ns max |
+| offset | mismatch | vod_offset_mv, 20 samples, every corner | -20 to +20 mV |
+| droop_no_reset_1us, _10us | droop | reset held low through a 1.14 to 1.0 V droop | 1 = not reset |
+| droop_gain | droop | gain of a 37.5 mV step 2 us after the supply returns | 7.88 to 8.12 |
+| rearm | por | full power-up reset after a dip to 0.5 V | 1 = re-armed |
+| sustained_differential | sustained | differential shift, 20 samples, at the corners where the leakage is largest | 3 mV max |
+
+CPU: the step bench takes about 27 s of CPU a run on the extracted core, so 100 mismatch runs add about 45 CPU-min, 6
+minutes on 8 cores. CI must stay within 30 minutes.
