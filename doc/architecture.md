@@ -123,11 +123,16 @@ Instead:
 - The midpoint copy is drawn at four times the area and longer L (NMOS 2/4 um, PMOS 4/4 um): sigma(copy - mid) falls
   from about 8 to about 2 mV. Run on the schematic at ss_hot: copy - mid -3.4 to +3.7 mV, differential output
   -24 to +29 mV over the same draws.
-- The replica current rises (a larger share of the sink line for XK), so that the pair's saturation current at
-  125 C is several times the midpoint's leakage and the pair works near its linear range. Run at ss_hot with three
-  times the replica current: drop 9 mV, differential output -2.3 to +2.0 mV. The floor sets the limit: the lowest
-  corner's zero-bias resistance must stay at least 15 % above 530 Mohm, and the high-pass corner below 1 kHz. The
-  follower and diode current rises with it so that the replica's draw does not pull the copy off the midpoint.
+- The replica current gains a part that rises with temperature, so that the pair's saturation current at 125 C is
+  several times the midpoint's leakage while its zero-bias resistance at -40 C stays at least 15 % above 530 Mohm
+  (610 Mohm). A constant current cannot do both: R is about 2 UT / I, and a current 1.25 times the present one
+  already takes ss_cold to 634 Mohm while ss_hot still reaches +19 mV of offset over 20 samples (review RV4-1). The
+  added part comes from the leakage of p+ junctions matched to the midpoint's sources (dummy diffusions in a well on
+  VDD), collected by an NMOS diode and mirrored into the replica's sink; it is femtoamperes at -40 C and nanoamperes
+  at 125 C. R at ss_cold and ff_cold and the offset at ss_hot are judged together.
+- The feedback network is also where the stage's DC solve fails: with an ideal 1 Gohm resistor in place of each pair
+  the extracted stage's opcheck at ss_cold solves directly, with the pairs it falls back (8 to 10 of 100 fixed-seed
+  op runs fall back, review RV4-4). The revised network must solve directly at every corner and sample.
 - Goal: differential output offset within +-20 mV, worst of 20 samples, at every corner; pseudo_resistor,
   highpass_corner and summing_node_leakage stay met; the step's gain and settling are met under mismatch.
 - The sustained-signal shift is measured per side under mismatch; its differential part is the new row (at most
@@ -144,7 +149,10 @@ taken again with:
 
 - a start-up path that makes the zero-current state of the vbp/vbpc/vbnc loop impossible without relying on the
   DC solver: a weak always-on injection into the reference diode from a long-L device, sized so that it carries
-  under 2 % of the reference current at every corner, and the PMOS reference's cascoded feed left plain;
+  under 2 % of the reference current at every corner. The cascode-gate diode's sink stays a plain mirror device
+  (attempt 1's cascode on it closed a loop through vbnc). The PMOS reference's own feed keeps its cascode: left
+  plain, its VDS rises to 0.61 to 0.91 V, the fixed sources rise to 522 uA at ss_cold and the CMFB sources turn
+  off (review RV4-3);
 - no nodeset or option change in the benches for it. Every bench resting on the summing nodes' DC must solve its
   operating point directly at every corner and sample (see DC solve below).
 
@@ -153,10 +161,14 @@ taken again with:
 The branch current moves only 2.7 % for 36 mV of output common mode (2.2 kohm of triode sense against about 5 kohm of
 1/gm), so 1 % of branch or mirror mismatch is 13 mV; sigma is 13.1 mV at ff_cold. The revision:
 
-- Triode sense and reference pairs longer (L from 3 to about 10 um, W for about 100 mV across them at the branch
-  current), still in triode at the lowest output (0.55 V at 1.14 V): the sense resistance then dominates the branch
-  device's 1/gm, and the branch current moves about 10 % for 36 mV.
-- Branch devices, their cascodes and the PMOS mirror at four times the area with longer L.
+- Triode sense and reference pairs with about 100 mV across them at the branch current (W/L about 0.5, L about
+  4 um, about 0.1 pF of gate per output), still in triode at the lowest output (0.55 V at 1.14 V): the sense
+  resistance then dominates the branch device's 1/gm, and the branch current moves about 10 % for 36 mV. L = 10 um
+  would need W = 5.2 um, 0.61 pF per output (30 % of the load), and takes the CM loop to 14 to 39 deg (review RV4-2).
+- Branch devices, their cascodes and the PMOS mirror at four times the area, with their poles kept at least five
+  times above the CM loop's crossover; the CM caps follow. The review's case (2.1/4 um sense, four times the branch
+  and mirror area, CM caps doubled) gave 62 deg and 56.2 ns at ss_hot on nominal devices, so settling under
+  mismatch is the constraint to watch.
 - The replica follows (reference pair and degeneration matched to the new sense pair), so the branches still sit at
   the replica's current.
 - Goal: sigma of output CM at most 4 mV at ff_cold (100 samples, outside CI, recorded); output_cm within 30 mV at
@@ -202,5 +214,7 @@ Target: 600 lines or fewer.
 | rearm | por | full power-up reset after a dip to 0.5 V | 1 = re-armed |
 | sustained_differential | sustained | differential shift, 20 samples, at the corners where the leakage is largest | 3 mV max |
 
-CPU: the step bench takes about 27 s of CPU a run on the extracted core, so 100 mismatch runs add about 45 CPU-min, 6
-minutes on 8 cores. CI must stay within 30 minutes.
+CPU: the step bench takes about 27 s of CPU a run on the extracted core, so 100 mismatch runs add about 45 CPU-min;
+a droop run (13.4 us of transient) about twice a step run, four a corner; the sustained bench's 20 samples a DC
+sweep each. Together about 55 CPU-min added to a run of about 40 CPU-min; CI must stay within 30 minutes of wall
+time, which is checked by timing the whole `signoff run` (review RV4-5).
