@@ -52,7 +52,8 @@ dc vshift -0.3 0.3 2m
 let excess_p = (i(v.xch.vamp)+i(v.xcl.vamp))/2-i(v.xc0.vamp)
 let excess_n = (i(v.xch.vamn)+i(v.xcl.vamn))/2-i(v.xc0.vamn)
 
-* the shift where each side's mean current equals its idle current again
+* the shift where each side's mean current equals its idle current again; a measure that finds no
+* crossing leaves its start value of 1 V, which voids every figure below
 let shift_p = 1
 let shift_n = 1
 meas dc shift_p when excess_p=0 cross=1
@@ -61,6 +62,10 @@ if abs(shift_p) > 0.5 | abs(shift_n) > 0.5
   echo "sustained: no balance within +-300 mV"
 else
   let shift_mv = 1000*max(abs(shift_p), abs(shift_n))
-  print shift_mv
+  let shift_p_mv = 1000*shift_p
+  let shift_n_mv = 1000*shift_n
+* the two sides' difference, which the output keeps as a differential offset after the signal
+  let shift_diff_mv = abs(shift_p_mv-shift_n_mv)
+  print shift_mv shift_p_mv shift_n_mv shift_diff_mv
 end
 .endc

@@ -1,29 +1,30 @@
 * HAKRA feedback network with replica-biased pseudo-resistors and gate-current injectors
 
 * pseudo-resistor pair with its own midpoint-tracking gate bias
-.subckt hakra_prpair out sum vdd vss nline rstb
+.subckt hakra_prpair out sum vdd vss nline nrep rstb
 
 * the pair: 0.15/10 um, wells on VDD; the body effect lifts |Vt| so that the replica diode below keeps
 * 0.09 V or more across it at fast and hot, and no well junction loads the midpoint or the summing node
 XPA out gate mid vdd sg13_lv_pmos w=0.15u l=10u ng=1
 XPB sum gate mid vdd sg13_lv_pmos w=0.15u l=10u ng=1
 
-* midpoint copy: NMOS follower down to shift, matched diode back up to copy, so copy sits at mid;
-* a PMOS mirror gives the diode the follower's own current, so their Vgs cancel at every corner
-* (the replica takes 10 nA of the diode's 50 nA: copy sits a few mV below mid)
-XF nfd mid shift vss sg13_lv_nmos w=0.5u l=1u ng=1
-XFP nfd nfd vdd vdd sg13_lv_pmos w=2u l=1u ng=2
-XDP copy nfd vdd vdd sg13_lv_pmos w=2u l=1u ng=2
-XD copy copy shift vss sg13_lv_nmos w=0.5u l=1u ng=1
+* midpoint copy: NMOS follower down to shift, matched diode back up to copy, PMOS mirror between them.
+* Drawn at 2/4 and 4/4 um, four times the area of the first cut, so that copy - mid stays within a few mV
+* under mismatch; every mV there moves the pair's gate drive directly
+XF nfd mid shift vss sg13_lv_nmos w=2u l=4u ng=1
+XFP nfd nfd vdd vdd sg13_lv_pmos w=4u l=4u ng=1
+XDP copy nfd vdd vdd sg13_lv_pmos w=4u l=4u ng=1
+XD copy copy shift vss sg13_lv_nmos w=2u l=4u ng=1
 * 100 nA sink for follower and diode: ten fingers of the sink-line device
 XZ shift nline vss vss sg13_lv_nmos w=1.5u l=10u ng=10
 
-* replica: 250 fingers of the pair device as a diode from copy, 10 nA, 40 pA a finger, so the pair carries
-* at most about 40 pA (about 1.3 Gohm at zero bias, tt); bulk on VDD as the pair's
+* replica: 250 fingers of the pair device as a diode from copy; bulk on VDD as the pair's
 XR gate gate copy vdd sg13_lv_pmos w=37.5u l=10u ng=250
-* 10 nA: one finger of the sink line, L = 10 um (the model's longest) so that its long channel keeps the copy within 25 % at
-* fast and hot, where the diode has 0.1 V and this device 0.7 V
-XK gate nline vss vss sg13_lv_nmos w=0.15u l=10u ng=1
+* replica current: one finger of the nrep line, ten times the line's current
+XK gate nrep vss vss sg13_lv_nmos w=0.15u l=10u ng=1
+* take the replica's current out of the follower's side as well, so that the diode carries the follower's
+* own current (copy = mid without the few-mV pull of the replica) and the copy never runs without current
+XKC nfd nrep vss vss sg13_lv_nmos w=0.15u l=10u ng=1
 
 * power-on switch: ties the summing node to its output while rstb is low, so that the stage starts as a
 * unity-gain buffer at the output common mode (0.6 to 2.8 uA with 0.1 V across; the stage is ready 0.1 to 1.7 us
@@ -36,6 +37,14 @@ XRS sum rstb out vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 * nA, faster than the replica lets the gate line follow; this keeps the midpoint, and so the summing-node side,
 * within a few mV for the 200 ns that settling is read over (without it, 0.3 mV of droop at tt)
 XCM mid vss cap_cmim w=18.3u l=18.3u
+
+* start-up path for the DC solve: an NMOS diode from the midpoint down to the summing node. While the
+* solver's gmin steps pull the summing nodes low, the outputs rail high and the pair lifts the summing
+* node with no more than its saturation current (tens of pA), so the stage only comes back near 1e-12 S,
+* where ngspice's gmin stepping stalls (about one run in twenty-five at -40 C and 27 C). The diode
+* lifts it with nA once it is a threshold below the midpoint. At -40 C and 27 C it carries nothing at the
+* few mV the pair sees; at fast and hot it conducts nA at 50 mV and about halves the pair's resistance
+XCU mid mid sum vss sg13_lv_nmos w=1.5u l=10u ng=10
 .ends hakra_prpair
 
 .subckt hakra_fbnet vinp vinn sump sumn outp outn vdd vss ipr rstb
@@ -73,8 +82,34 @@ XPN nline ipr vdd vdd sg13_lv_pmos w=1u l=1u ng=2
 XNL nline nline vss vss sg13_lv_nmos w=1.5u l=10u ng=10
 
 * pseudo-resistor pairs; side p from outn to sump
-XPRP outn sump vdd vss nline rstb hakra_prpair
-XPRN outp sumn vdd vss nline rstb hakra_prpair
+XPRP outn sump vdd vss nline nrep rstb hakra_prpair
+XPRN outp sumn vdd vss nline nrep rstb hakra_prpair
+
+* replica line. The midpoint's two p+ sources leak about 5 pA each at 125 C (well 0.44 V above them)
+* into a pair that saturates near 30 pA; a constant replica current large enough for 125 C would take the
+* pair under 610 Mohm at -40 C. So the line carries a part of the sink line's current plus the leakage
+* of dummy p+ diffusions in a well on VDD, and its diode is ten sink-line devices in series, so that each
+* one-finger copy (XK, XKC) carries ten times the line. Replica current at the corners (op): 9 nA
+* (ss, -40 C), 16 nA (tt; ff, -40 C), 21 nA (ss, 125 C), 38 nA (ff, 125 C)
+* a fifth of one sink-line finger through a 10:2 PMOS mirror, 0.9 to 2.9 nA
+XLB pb nline vss vss sg13_lv_nmos w=0.15u l=10u ng=1
+XLP pb pb vdd vdd sg13_lv_pmos w=1.5u l=10u ng=10
+XLQ nrep pb vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
+* dummy diffusions: 21 of the pair's 0.15 um width, gate and both sides on the line, 0.4 nA (ss) to
+* 0.6 nA (ff) at 125 C and femtoamperes at -40 C
+XLK nrep nrep nrep vdd sg13_lv_pmos w=6u l=0.13u ng=40
+* line diode: ten 0.15/10 um in series, a 0.15/100 um device, which keeps 0.14 V or more across it at
+* fast and hot, where one finger would sit near the zero-VGS current of this kit's lv NMOS
+XLD1 nrep nrep nl1 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XLD2 nl1 nrep nl2 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XLD3 nl2 nrep nl3 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XLD4 nl3 nrep nl4 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XLD5 nl4 nrep nl5 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XLD6 nl5 nrep nl6 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XLD7 nl6 nrep nl7 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XLD8 nl7 nrep nl8 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XLD9 nl8 nrep nl9 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XLD10 nl9 nrep vss vss sg13_lv_nmos w=0.15u l=10u ng=1
 
 * gate-current injectors: a PMOS with its gate on the summing node and source, drain and well on VDD is
 * inverted by 0.386 VDD, about the input pair's VGS, and its gate tunnelling flows into the node, against the
