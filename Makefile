@@ -3,7 +3,7 @@
 CONFIG := signoff/hakra.toml
 PYTHON ?= python3
 
-.PHONY: step test signoff pytest rules corners crossings clean gds layout_png model-sweep plots por-trip results
+.PHONY: step test signoff pytest rules corners crossings clean gds layout_png model-sweep plots por-trip results cm-spread
 
 # step at typical, with its plot
 step:
@@ -33,6 +33,13 @@ corners:
 # each block's shortest bench at the crossings of the ranges, outside CI, on the schematic; writes doc/crossings.md
 crossings:
 	$(PYTHON) tools/crossings.py --jobs 4
+
+# output common mode over 100 mismatch samples at fast and cold, outside CI; writes doc/cm_spread.md
+CM_SPREAD := signoff sim $(CONFIG) mismatch --corner ff_cold --samples 100 -j 8 --out build/cm_spread
+cm-spread: build/gds/hakra_core.gds
+	-$(CM_SPREAD)
+	$(PYTHON) tools/cm_spread.py build/cm_spread/spec/mismatch --corner ff_cold --samples 100 \
+	  --command "$(CM_SPREAD)" --out doc/cm_spread.md
 
 # the core's layout: Magic draws it from the kit's generators, then EXTBlock is added
 PDK_ROOT ?= /opt/pdk
