@@ -147,12 +147,13 @@ cascode-gate diode) follows it (0.30 mV/K) and met top_cascode_margin (19.3 mV) 
 and crossings, but the stage's DC solve then fell back to ngspice's transient operating point in ten runs. It is
 taken again with:
 
-- a start-up path that makes the zero-current state of the vbp/vbpc/vbnc loop impossible without relying on the
-  DC solver: a weak always-on injection into the reference diode from a long-L device, sized so that it carries
-  under 2 % of the reference current at every corner. The cascode-gate diode's sink stays a plain mirror device
-  (attempt 1's cascode on it closed a loop through vbnc). The PMOS reference's own feed keeps its cascode: left
-  plain, its VDS rises to 0.61 to 0.91 V, the fixed sources rise to 522 uA at ss_cold and the CMFB sources turn
-  off (review RV4-3);
+- no start-up device of its own: the diode's sink XNPD takes its current from the master diode, so the triode PMOS
+  and the diode cannot both rest off, and the loop through vbp and vbnc already has its trickle XMSU. With an ideal
+  1 Gohm resistor in place of each pseudo-resistor pair, the stage's op solves directly in all 100 fixed-seed runs
+  (20 a corner, schematic) with the self-cascode as with the resistor: the fallbacks of attempt 1 came from the
+  feedback network (review RV4-4). The cascode-gate diode's sink stays a plain mirror device (attempt 1's cascode
+  on it closed a loop through vbnc). The PMOS reference's own feed keeps its cascode: left plain, its VDS rises to
+  0.61 to 0.91 V, the fixed sources rise to 522 uA at ss_cold and the CMFB sources turn off (review RV4-3);
 - no nodeset or option change in the benches for it. Every bench resting on the summing nodes' DC must solve its
   operating point directly at every corner and sample (see DC solve below).
 
