@@ -9,9 +9,13 @@
 XMNI nmi ibias vss vss sg13_lv_nmos w=25.6u l=1u ng=2
 XRT ibias nmi vss rppd w=1u l=5.8u b=0
 
-* fold reference: the diode feed's 20 uA through 31 um of rppd, 0.19 to 0.21 V below vdd over the corners;
-* the boosters hold the fold nodes here
-XRF vdd vfref vss rppd w=1u l=31u b=0
+* fold reference: the boosters hold the fold nodes here. A PMOS in triode on top of the cascode-gate diode XMPD
+* (a self-cascode): its drop follows the sources' saturation voltage with temperature and does not move with the
+* resistor corner; L = 0.3 um as the sources; W = 2.8 um puts about 0.2 V under vdd at 125 C (the sources' 0.173 V
+* of saturation voltage plus 30 mV) and 0.16 V at ss, -40 C, where the PMOS cascode needs the room at full scale
+* (158 to 208 mV over the corners, schematic op). It needs no start-up device of its own: XNPD's current comes from
+* the master diode, so XMF and XMPD cannot both rest off; the trickle XMSU starts the loop through vbp and vbnc
+XMF vdd vbpc vfref vdd sg13_lv_pmos w=2.8u l=0.3u ng=1
 * PMOS cascode gate: a diode matched to the reference cascode, below vfref, so the PMOS references see the fold nodes' VSD
 XMPD vbpc vbpc vfref vdd sg13_lv_pmos w=20u l=0.3u ng=2
 XNPD vbpc ibias vss vss sg13_lv_nmos w=25.6u l=1u ng=2
