@@ -160,7 +160,7 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and t
 
 | fault | patch | caught by |
 |---|---|---|
-| fold reference resistor drawn twice as long | tests/faults/fold_reference_doubled.patch | idle_saturation_margin (signoff/hakra.toml) |
+| fold reference PMOS drawn with width and length swapped | tests/faults/fold_reference_swapped.patch | idle_saturation_margin (signoff/hakra.toml) |
 | master NMOS reference drawn as two tail units, the tail at half current | tests/faults/tail_mirror_halved.patch | model_settling (signoff/hakra.toml) |
 | an outer unit of the input pair drawn with 4 fingers instead of 5 | tests/faults/pair_unit_short_finger.patch | LVS (signoff/hakra_core.toml) |
 
