@@ -302,3 +302,28 @@ gain that changes with the output level. Not fixed in the model; it stays within
 says which part of the step it leaves out. A fit over 10 kHz to 50 MHz follows the small-signal loop more closely
 (39.9 ns at ss_hot, as the 3.75 mV step) but then misses the 37.5 mV step by 24 %; the fit keeps 10 kHz to 300 MHz.
 
+
+## CMFB branches at a fixed current (revision 4, not taken)
+Sense and reference pairs of 2.1/4 um, branch devices and mirror at four times the area and the CM caps doubled
+gave a sigma of 7.3 mV of output CM at ff, -40 C over 20 schematic samples, 7 to 10 mV of margin on the branch-A
+cascode at ss, 125 C, and 56.6 ns of settling there. Cause: with the branch current fixed at 20 uA the triode
+pairs carry 58 mV at fast and cold but 248 mV at slow and hot, so at ff, -40 C the branch device's offset is
+multiplied about eight times, and the drop cannot rise without taking the headroom at ss, 125 C. Fix: the replica's
+degeneration is an rppd resistor (XRR), so the sense and reference pairs carry that resistor's drop (0.16 to
+0.25 V) and the branch current follows their conductance (10.6 to 24.1 uA).
+
+## CM loop with a large mirror and cascodes (revision 4)
+With the rppd replica, a 40/3 um mirror, 160/2 um cascodes and the old 0.38 pF CM caps, the output CM sigma at
+ff, -40 C was 3.1 mV, but the CM loop had 43 deg at ss, 125 C, 45 deg at ff, -40 C and about 28 deg at ss, -40 C,
+and the step settled in 62.2 ns. Cause: the CM loop is fastest at cold, and the large mirror and cascodes put poles
+at 12 to 20 MHz. Fix: cascodes back to 80/1 um, mirror 26/2 um, branch current halved (sense W/L 0.26), CM caps
+0.59 pF. A replica of rppd in series with a triode pair gave a flatter loop gain but a sigma of 4.3 mV and was not
+taken.
+
+## Fold reference against the resistor corner (revision 4, taken)
+The self-cascode fold reference of doc/attempts/fold_reference_1.md is taken again. Its fallbacks to ngspice's
+transient operating point came from the feedback network, not from the reference: with an ideal 1 Gohm resistor
+in place of each pseudo-resistor pair the stage's op solves directly in 100 of 100 fixed-seed schematic runs
+with either reference. The planted circuit fault on it changed with it: doubling the PMOS's length moves the drop
+too little to catch (the self-cascode's VSG rises with the drop; opcheck at tt reads 81 mV of margin), so the
+fault draws it with width and length swapped (-259 mV at tt).
