@@ -31,7 +31,7 @@ eg6 g6 0 xdut.xcore.gbp 0 1
 es6 s6 0 xdut.xcore.foldp 0 1
 xr6 d6 g6 s6 vdd sg13_lv_pmos w=150u l=0.3u ng=15
 eds da 0 xdut.xcore.sa 0 1
-xrs da outn 0 0 sg13_lv_nmos w=2u l=3u ng=1
+xrs da outn 0 0 sg13_lv_nmos w=1.5u l=5.7u ng=1
 
 .nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm}
 * picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage

@@ -10,7 +10,7 @@ CORE = ROOT / "spice" / "hakra_core.spice"
 DECK = ROOT / "benches" / "opcheck.sp"
 
 # triode sense and reference devices, and diodes, whose VDS is not a saturation question
-SKIP = {"xms1", "xms2", "xmr1", "xmr2", "xmq1", "xmq2", "xmq0", "xmpa", "xmx3", "xbln", "xblp"}
+SKIP = {"xms1", "xms2", "xmr1", "xmr2", "xmq0", "xmpa", "xmx3", "xbln", "xblp"}
 CURRENTS = {"i_tail_ua": "xm0", "i_source_ua": "xm3", "i_cmfb_source_ua": "xm3c", "i_output_ua": "xm5",
             "i_cmfb_branch_ua": "xma", "i_booster_ua": "xbtn"}
 MOS = re.compile(r"^(X\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", re.IGNORECASE)
