@@ -298,7 +298,7 @@ foreach {row a u1 u2 b} [list $yN4 DT4a T1 T2 DT4b $yN5 DT5a T3 T4 DT5b] {
         "$u2 32 1 tail vtail vss" "$b 1 1 vss vss vss"]]
 }
 
-# Spine positions: inside the spans of the buses they join, clear of one another
+# Spine positions
 set xFn 50.5;  set xFp 56.8          ;# fold nodes: P1 -> P2 -> N1 (-> booster gate in N3)
 set xOn 68.0;  set xOp 64.0          ;# outputs: P2 -> N1
 set xSn 63.0;  set xSp 66.0          ;# sink drains: N1 -> N2
@@ -318,7 +318,7 @@ set xQg [expr {$xL + 0.8}]                            ;# qg: XRQ -> XCQ -> N2
 set xSr [expr {$xL + 2.8}]                            ;# sr: XRR -> N2
 set xVs -25.0                                         ;# vcmfb: N1 -> Metal5 to the CM caps
 
-# Resistors: XRQ (qg | icmfb) and XRX (vxr | tail) in one strip, XRR (sr | vss) below
+# Resistors: XRQ (qg | icmfb), XRX (vxr | tail); XRR (sr | vss) below XRQ
 set xIcm [resistor XRQ 37 $xQg $yR]
 set xRrv [resistor XRR 36 $xSr $yR2]
 set xXrx2 [resistor XRX 68 $xVxr $yR]
@@ -348,7 +348,7 @@ rect m3 [expr {$xVdd - 1.0}] $yRailLo [expr {$xVdd + 1.0}] $yRailHi
 foreach t [list [lindex $tieP1 0] $tP2a] { rail_tap $xVdd [expr {$t + 0.4}] }
 foreach t [list $tN1a $tN3a $tN2a $tN4a $tN5a $yRailLo] { rail_tap $xVss [expr {$t + 0.4}] }
 
-# P1 wiring: vdd, foldn, foldp buses; gates to the vbp and vcmfb tracks
+# P1 wiring
 set yP1vdd [expr {$yP1 + 3.3}]
 set yP1fn [expr {$yP1 + 1.1}]
 set yP1fp [expr {$yP1 - 0.6}]
@@ -366,7 +366,7 @@ lassign $gtP1 g0 g1
 gate_track vbp $g0 $gb
 gate_track vcmfb $g1 $gc [list $xVcm]
 
-# P2 wiring: vdd to the rail; mirror drains; booster n and p; cascodes; gate tracks
+# P2 wiring
 foreach {v dy} {a 3.0 b 1.6 c -0.4 d -1.8 e -3.2} { set yP2$v [expr {$yP2 + $dy}] }
 set xGbn [col_x XBON 0]; set xBrn [col_x XBLN 0]
 set xGbp [col_x XBOP 0]; set xBrp [col_x XBLP 0]
@@ -399,7 +399,7 @@ gate_track lsn $g2 {XBIN} [list $xLsn]
 gate_track gbp $g2 {O6a O6b} [list $xGbp]
 gate_track lsr $g3 {XBRN XBRP} [list $xLsr]
 
-# N1 wiring; the outputs run on to their TopMetal1 stacks at the right
+# N1 wiring
 foreach {v dy} {a 3.0 b 1.6 c -0.4 d -1.8} { set yN1$v [expr {$yN1 + $dy}] }
 set xOpS [expr {$xN1end + 2.5}]; set xOnS [expr {$xOpS + 4.2}]
 net_bus da $yN1a 0.6 {CA1 CA2} d [list $xDa]
@@ -423,7 +423,7 @@ gate_track icmfb $g0 {CA1 CB1 CB2 CA2} [list $xIcm]
 gate_track vbic $g0 {IC1 IC2 IC3 IC4} [list $xVbic]
 gate_track vbnc $g0 {NC1 NC2 NC3 NC4}
 
-# N3 wiring: vss below the centre, followers to their sinks at the centre, drains up through stacks
+# N3 wiring
 set yN3v [expr {$yN3 - 0.7}]
 set yN3d [expr {$yN3 + 0.5}]     ;# drain stacks, inside the w 1.5 stripes
 net_bus vss $yN3v 0.3 {XBFNS XBFRS XBFPS} s [list [expr {$xVss - 0.6}] [col_x XBOP 1]]
@@ -446,7 +446,7 @@ gate_track vfref $g3 {XBFR} [list [expr {[uget XBFR xc] + 1.0}]]
 gate_track foldp $g3 {XBFP} [list $xFp]
 gate_track brp $g0 {XBLP XBOP} [list $xBrp]
 
-# N2 wiring: six CMFB buses, 1.2 um apart; pair and sinks
+# N2 wiring
 foreach {v dy} {a 3.0 b 1.8 c 0.6 d -0.6 e -1.8 f -3.0} { set yN2$v [expr {$yN2 + $dy}] }
 set yN2t [expr {$yN2 - 2.2}]
 net_bus ca $yN2a 0.4 {BA1 BA2} d [list $xCa]
@@ -472,7 +472,7 @@ gate_track inp $g0 {IN1 IN4}
 gate_track inn $g1 {IN2 IN3}
 gate_track vbn0 $g0 {SK1 SK2 SK3 SK4}
 
-# N4, N5 wiring: tail above the centre, vss below it to the rail, 1.6 um buses
+# N4, N5 wiring
 foreach {row us gt a b} [list $yN4 {T1 T2} $gtN4 DT4a DT4b $yN5 {T3 T4} $gtN5 DT5a DT5b] {
     net_bus tail [expr {$row + 2.2}] 1.6 $us d [list $xXrx2] 1.2
     net_bus vss [expr {$row - 2.2}] 1.6 $us s [list [expr {$xVss - 0.6}] [uget $b xc]] 1.2
@@ -497,7 +497,7 @@ spine vbp $xVbp [list [lindex $gtP1 0] [lindex $gtP2 0]]
 spine vss $xSkVss [list $yN2t [expr {$yN4 - 2.2}]] 1.0
 spine vdd [uget DBPb xc] [list $yP2a $yP1vdd]
 
-# vbic: XMX1 drain, input cascode gates, XMX3 drain and gate; vxr: XMX3 source down to XRX
+# vbic and vxr
 set yX3g [expr {$yN3 - 1.9}]
 set yX3d [expr {$yN3 + 0.65}]
 spine vbic $xVbic [list $yP2e [lindex $gtN1 0] $yX3d $yX3g]
@@ -508,7 +508,7 @@ bus $yX3g [expr {[uget XMX3 xc] - 0.15}] [expr {$xVbic + 0.15}]
 stack vxr $xVxr $yN3
 spine vxr $xVxr [list $yR $yN3] 0.3 [list $yN3]
 
-# Booster spines: outputs and mirror nodes between P2 and N3, level shifts, follower drains to vdd
+# Booster spines
 foreach {net x ys} [list gbn $xGbn [list $yP2c [lindex $gtP2 1] $yN3d] brn $xBrn [list $yP2d $yN3d [lindex $gtN3 0]] \
         gbp $xGbp [list $yP2c [lindex $gtP2 2] $yN3d] brp $xBrp [list $yP2d $yN3d [lindex $gtN3 0]]] {
     stack $net $x $yN3d
@@ -522,7 +522,7 @@ foreach u {XBFN XBFR XBFP} {
     spine vdd [col_x $u 0] [list $yN3 $yP1vdd] 0.3 [list $yN3]
 }
 
-# CMFB spines: mirror to cascodes, cascodes to branches, quad drains up to the branch sources
+# CMFB spines
 spine da $xDa [list $yP2b [lindex $gtP2 0] $yN1a]
 spine vcmfb $xVcm [list [lindex $gtP1 1] $yP2c $yN1b]
 spine ca $xCa [list $yN1c $yN2a]
@@ -532,7 +532,7 @@ foreach {u net yb} [list XMS1 sa $yN2d XMR1 sb $yN2e XMR2 sb $yN2e XMS2 sa $yN2d
     spine $net [col_x $u 0] [list $yN3d $yb] 0.3 [list $yN3d]
 }
 
-# CMFB replica: XRQ to the qg node and the cascode gate track, XRR to XMQ0's source and the bottom tie
+# CMFB replica resistors
 spine qg $xQg [list $yR [lindex $gtN2 0] $yN2c]
 spine icmfb $xIcm [list $yR [lindex $gtN1 0]]
 spine sr $xSr [list $yR2 $yN2f]
@@ -540,7 +540,7 @@ set yTb [expr {$tRb - 0.4}]
 rect m2 [expr {$xRrv - 0.18}] [expr {$yTb - 0.15}] [expr {$xRrv + 0.18}] $yR2
 via1 $xRrv $yTb
 
-# MIM caps over the left of the tail rows: XCQ, then XCC1 and XCC2 side by side, drawn alike
+# MIM caps: XCQ, then XCC1 and XCC2 side by side, drawn alike
 set yC [expr {($yN4 + $yN5) / 2.0}]
 set xQ [expr {$xQg + 7.5}]
 set xC1 [expr {$xQ + 5.6 + 2.0 + 10.6}]
@@ -549,25 +549,25 @@ place [gencell cap_cmim w 10 l 10 nx 1 ny 1 doports 0] XCQ $xQ $yC
 place [gencell cap_cmim w 20 l 20 nx 1 ny 1 doports 0] XCC1 $xC1 $yC
 place [gencell cap_cmim w 20 l 20 nx 1 ny 1 doports 0] XCC2 $xC2 $yC
 
-# XCQ: top plate from the qg spine on TopMetal1, bottom plate down to the N5 vss bus
+# XCQ plates: qg on TopMetal1, vss on Metal5
 vstack VSQG metal6 $xQg $yC
 wire m6 2.0 [list $xQg $yC [expr {$xQ - 3.0}] $yC]
 vstack VSQV metal5 $xQ [expr {$yN5 - 2.2}]
 wire m5 1.0 [list $xQ [expr {$yN5 - 2.2}] $xQ [expr {$yC - 4.0}]]
 
-# CM caps' bottom plates: vcmfb from the N1 bus down on Metal5, a strip along both top edges
+# CM caps' bottom plates: vcmfb on Metal5
 vstack VSCM metal5 $xVs $yN1b
 wire m5 1.0 [list $xVs $yN1b $xVs [expr {$yC + 10.6}]]
 rect m5 [expr {$xVs - 0.5}] [expr {$yC + 10.1}] [expr {$xC2 + 10.6}] [expr {$yC + 11.1}]
 
-# CM caps' top plates: outp to XCC1 and outn to XCC2 on TopMetal1, over the N2 row
+# CM caps' top plates: outp and outn on TopMetal1
 vstack VSOP metal6 $xOpS $yN1b
 vstack VSON metal6 $xOnS $yN1a
 set yTp [expr {$yC + 7.0}]
 wire m6 2.0 [list $xOpS $yN1b $xOpS [expr {$yN2 + 2.0}] $xC1 [expr {$yN2 + 2.0}] $xC1 $yTp]
 wire m6 2.0 [list $xOnS $yN1a $xOnS [expr {$yN2 - 2.0}] $xC2 [expr {$yN2 - 2.0}] $xC2 $yTp]
 
-# Port labels, on metal, in the top cell; vbpc has no device in the core, a labelled stub keeps it
+# Port labels (vbpc, with no device in the core, on a stub)
 bus [lindex $gtP2 1] 1.0 3.0
 port_label vbpc m2 2.0 [lindex $gtP2 1]
 port_label vdd m3 $xVdd [expr {$yRailHi - 1.0}]
@@ -582,7 +582,7 @@ foreach {name u g} [list inp IN1 [lindex $gtN2 0] inn IN2 [lindex $gtN2 1] senp 
 }
 select clear
 
-# Magic's own rules, then the GDS
+# Magic DRC count, GDS
 select top cell
 drc style drc(full)
 drc on
