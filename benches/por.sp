@@ -1,9 +1,10 @@
-* HAKRA power-on pulse alone, from a 1 us and a 100 us ramp of VDD
+* HAKRA power-on pulse alone: ramps, a dip and a slow fall of VDD
 .include ../spice/hakra_por.spice
 
-* the ramp time is a parameter: the second transient alters it to 100 us
-.param tramp=1u
-vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+* supply: from start x VDD up to VDD in tramp, flat, down to vlow in tfall from tdown, flat, back up in trise
+* from tup. The ramps start from 0 and never come down; the dip and the slow fall start at VDD
+.param start=0 tramp=1u tdown=1 tfall=1u vlow=0.5 tup=2 trise=1u
+vdd vdd 0 dc {vdd} pwl(0 {start*vdd} {tramp} {vdd} {tdown} {vdd} {tdown+tfall} {vlow} {tup} {vlow} {tup+trise} {vdd})
 xpor vdd 0 rst rstb hakra_por
 
 * load: the two power-on switches of the feedback network (PMOS, gate on rstb, between a summing node and its
@@ -75,4 +76,51 @@ let pulse_ok_100us = (h05_s gt 0) and (t_rel_s-t_h_s lt 50e-9)
 let rst_after_v_100us = rst_after_s
 let vdd_trip_v_100us = vdd_trip_s
 print release_us_100us vdd_release_v_100us pulse_ok_100us rst_after_v_100us vdd_trip_v_100us
+
+* dip: from the released state at VDD, down to 0.5 V in 1 us at 2 us, 10 us there, back up in 1 us. Re-armed:
+* released before the dip, rst above 0.8 VDD 1 us after VDD has reached 0.5 V and from there until one clean
+* fall, the fall at least 1 us after VDD is back above 90 %, and rst low from then on. The detector answers a
+* few hundred ns after VDD passes its re-arm level, so rst may still be low when VDD first reaches 0.5 V
+alterparam start=1
+alterparam tramp=1n
+alterparam tdown=2u
+alterparam tfall=1u
+alterparam vlow=0.5
+alterparam tup=13u
+alterparam trise=1u
+reset
+tran 1n 30u 0 10n
+let d = v(rst)-0.5*v(vdd)
+let h = v(rst)-0.8*v(vdd)
+meas tran rst_pre_d find d at=1.9u
+meas tran t_bot_d when v(vdd)=0.501 fall=1
+meas tran t_up_d when h=0 rise=1 from=2u
+meas tran h_held_d find h at='t_bot_d+1u'
+meas tran t90_d when v(vdd)=$v90 rise=1
+meas tran t_rel_d when d=0 fall=1 from=t_bot_d
+meas tran t_h_d when h=0 fall=1 from='t_bot_d+1u'
+meas tran d_after_d max d from='t_rel_d+0.1u' to=30u
+let rearm_delay_us = (t_up_d-t_bot_d)*1e6
+let rearm_release_us = (t_rel_d-t90_d)*1e6
+let rearmed_0v5 = (rst_pre_d lt 0) and (h_held_d gt 0) and (t_rel_d-t_h_d lt 50e-9) and (rearm_release_us ge 1) and (d_after_d lt 0)
+print rearm_delay_us rearm_release_us rearmed_0v5
+
+* slow fall: from VDD to 0.3 V in 100 us; the re-arm level is VDD when rst rises through VDD/2, and the
+* detector's own is VDD when holdb falls through VDD/2. The re-arm is a slow regenerative crossing: with steps of
+* up to 100 ns ngspice stopped there with 'timestep too small' on the tap in about one run of 200
+alterparam tfall=100u
+alterparam vlow=0.3
+alterparam tup=1
+reset
+tran 10n 110u 0 20n
+let d = v(rst)-0.5*v(vdd)
+let dtrip = v(xpor.holdb)-0.5*v(vdd)
+meas tran rst_pre_f find d at=1.9u
+meas tran t_rearm_f when d=0 rise=1 from=2u
+meas tran vdd_rearm_f find v(vdd) at=t_rearm_f
+meas tran t_det_f when dtrip=0 fall=1 from=2u
+meas tran vdd_det_f find v(vdd) at=t_det_f
+let rearm_v = vdd_rearm_f
+let rearm_det_v = vdd_det_f
+print rst_pre_f rearm_v rearm_det_v
 .endc
