@@ -327,3 +327,33 @@ in place of each pseudo-resistor pair the stage's op solves directly in 100 of 1
 with either reference. The planted circuit fault on it changed with it: doubling the PMOS's length moves the drop
 too little to catch (the self-cascode's VSG rises with the drop; opcheck at tt reads 81 mV of margin), so the
 fault draws it with width and length swapped (-259 mV at tt).
+
+## Power-on hysteresis leg in rhigh
+With the hysteresis leg of the latched detector in rhigh, the re-arm level spread from 0.485 V (ff, -40 C, wcs) to
+0.745 V (ss, 125 C, bcs), below the 0.5 V that a dip must still re-arm at. Cause: the passives' corner moves rhigh
+against the mostly rppd lower leg. Fix: the leg XRE is rppd, like the lower leg, so the step in tap ratio hardly
+moves with corner or temperature.
+
+## Re-arm waiting for the timer
+At ss, -40 C, rst came back up to 2 us after VDD reached 0.5 V, and 11 of 100 samples at ss, -40 C missed the dip
+check. Cause: a fast fall couples the timer to about -0.6 V through its capacitor, and it recharges slowly. Fix: the
+first output gate is a NOR of the timer and the detector, so a re-arm sets rst at once.
+
+## Power-on output slow at 0.5 V
+At 0.5 V, ss, -40 C, rstb took about 1.5 us to fall through its 40 fF. Fix: wider last stages (XO3N 2 um, XO4P
+3 um).
+
+## Hysteresis switch lowering the trip
+A 0.5/0.5 um switch across the hysteresis leg lowered the up-trip by about 4 mV, and the release on the 100 us ramp
+fell to 0.7788 V at ff, 125 C, 1.14 V (sample 50), under the row's 0.78 V. Fix: a 1/0.13 um switch (0.7822 V).
+
+## Timestep too small on the detector's tap
+In 2 of 400 sample runs of the slow fall, ngspice stopped with 'timestep too small' on the tap as the detector
+re-armed; any change moved the failure to other samples, and 75 fF on the tap did the same. The por bench now limits
+its step to 20 ns, with 0 failures in 425 runs (make por-trip) and in 200 runs of the fall alone. The cause is not
+understood; the limit is a step-size setting of the bench.
+
+## Core layout: well tie drawn sideways, cap via too close
+In the redrawn core the P1 well tie's corners were passed in the wrong order, which drew the strip rotated and gave
+Magic NW.e errors; and XCQ's ground via stack beside the cap tripped MIM.i. Fix: the corner order, and the stack
+moved under the N5 ground bus, joined to the plate on Metal5.
