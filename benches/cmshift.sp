@@ -26,7 +26,7 @@ rsn sn vinn 500
 cl1 outp 0 2p
 cl2 outn 0 2p
 
-.nodeset v(sump)={vcm+cmshift} v(sumn)={vcm+cmshift}
+.nodeset v(sump)={vcm+cmshift} v(sumn)={vcm+cmshift} v(outp)={vcm+cmshift} v(outn)={vcm+cmshift}
 * picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage
 .option gmin=1e-15
 .control

@@ -24,7 +24,7 @@ rrefload r1 0 1e12 noisy=0
 cl1 outp 0 2p
 cl2 outn 0 2p
 
-.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm}
+.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm}
 * picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage
 .option gmin=1e-15
 .control

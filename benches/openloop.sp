@@ -25,7 +25,7 @@ xr7 d7 g7 s7 0 sg13_lv_nmos w=80u l=2u ng=8
 eg9 g9 0 xdut.vbn0 0 1
 xr9 s7 g9 0 0 sg13_lv_nmos w=80u l=2u ng=8
 
-.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm}
+.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm}
 * picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage
 .option gmin=1e-15
 .control

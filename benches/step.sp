@@ -17,7 +17,7 @@ rsn sn vinn 500
 cl1 outp 0 2p
 cl2 outn 0 2p
 
-.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm}
+.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm}
 * picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage
 .option gmin=1e-15
 .control

@@ -44,7 +44,7 @@ xcl vinp vinn xdut.sump xdut.sumn outp outn vdd shift xdut.rstb ib sigcopy dout=
 
 * gigaohm nodes: a gmin of 1e-12 would carry as much as the leakage
 .option gmin=1e-15
-.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm}
+.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm}
 
 .control
 dc vshift -0.3 0.3 2m
