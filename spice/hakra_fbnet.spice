@@ -41,9 +41,9 @@ XCM mid vss cap_cmim w=18.3u l=18.3u
 * start-up path for the DC solve: an NMOS diode from the midpoint down to the summing node. While the
 * solver's gmin steps pull the summing nodes low, the outputs rail high and the pair lifts the summing
 * node with no more than its saturation current (tens of pA), so the stage only comes back near 1e-12 S,
-* where ngspice's gmin stepping stalls (about one run in twenty-five at -40 C and 27 C). The diode
-* lifts it with nA once it is a threshold below the midpoint. At -40 C and 27 C it carries nothing at the
-* few mV the pair sees; at fast and hot it conducts nA at 50 mV and about halves the pair's resistance
+* where ngspice's gmin stepping stalls. The diode lifts it with nA once it is a threshold below the
+* midpoint. At the operating point (openloop deck, nominal corners) it carries 1 fA at ss, -40 C, 1 pA at
+* tt, 6 pA at ss, 125 C and 22 pA beside the pair's 34 pA at ff, 125 C, where it lowers the resistance
 XCU mid mid sum vss sg13_lv_nmos w=1.5u l=10u ng=10
 .ends hakra_prpair
 
@@ -89,14 +89,15 @@ XPRN outp sumn vdd vss nline nrep rstb hakra_prpair
 * into a pair that saturates near 30 pA; a constant replica current large enough for 125 C would take the
 * pair under 610 Mohm at -40 C. So the line carries a part of the sink line's current plus the leakage
 * of dummy p+ diffusions in a well on VDD, and its diode is ten sink-line devices in series, so that each
-* one-finger copy (XK, XKC) carries ten times the line. Replica current at the corners (op): 9 nA
-* (ss, -40 C), 16 nA (tt; ff, -40 C), 21 nA (ss, 125 C), 38 nA (ff, 125 C)
-* a fifth of one sink-line finger through a 10:2 PMOS mirror, 0.9 to 2.9 nA
+* one-finger copy (XK, XKC) carries about ten times the line. Replica current XK at the corners (op in
+* openloop's deck at the nominal corners): 4.6 nA (ss, -40 C), 7.9 nA (tt), 8.5 nA (ff, -40 C),
+* 17 nA (ss, 125 C), 30 nA (ff, 125 C)
+* a tenth of one sink-line finger through a 10:1 PMOS mirror, 0.45 to 1.45 nA
 XLB pb nline vss vss sg13_lv_nmos w=0.15u l=10u ng=1
 XLP pb pb vdd vdd sg13_lv_pmos w=1.5u l=10u ng=10
 XLQ nrep pb vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
-* dummy diffusions: 21 of the pair's 0.15 um width, gate and both sides on the line, 0.4 nA (ss) to
-* 0.6 nA (ff) at 125 C and femtoamperes at -40 C
+* dummy diffusions: 40 of the pair's 0.15 um width, gate and both sides on the line; at 125 C they
+* add 0.8 nA (ss) to 1.2 nA (ff) to the mirror's share, femtoamperes at -40 C
 XLK nrep nrep nrep vdd sg13_lv_pmos w=6u l=0.13u ng=40
 * line diode: ten 0.15/10 um in series, a 0.15/100 um device, which keeps 0.14 V or more across it at
 * fast and hot, where one finger would sit near the zero-VGS current of this kit's lv NMOS
