@@ -1,14 +1,17 @@
 * HAKRA common-mode reference: rppd divider, 8 units below the tap and 5 slightly longer above it
 .subckt hakra_cmref vdd vss vcmref
 
-* 13 units of about 5.2 kohm, 18 uA at 1.2 V; the tap sits 8 units above vss. The 5 upper units are 20.4 um,
-* not 20 um: the tap at 0.6107 VDD, not 8/13 = 0.6154 VDD, takes out the CMFB loop's systematic +4 mV (mismatch
-* bench without mismatch, every corner) and the ratio's +1.7 mV; the output CM then sits within 0.5 mV of 0.614 VDD
-XR1 vdd n1 vss rppd w=1u l=20.4u b=0
-XR2 n1 n2 vss rppd w=1u l=20.4u b=0
-XR3 n2 n3 vss rppd w=1u l=20.4u b=0
-XR4 n3 n4 vss rppd w=1u l=20.4u b=0
-XR5 n4 vcmref vss rppd w=1u l=20.4u b=0
+* 13 units 1 um wide; the tap sits 8 units above vss. The 5 upper units are 21.3 um,
+* not 20 um: the tap at 0.600 VDD, not 8/13 = 0.615 VDD, sets the output CM about 12 mV under 0.614 VDD at
+* 1.14 V. At 125 C, slow, the top of full scale runs the PMOS cascode into triode and the settling tail grows
+* with the output's top; a mismatch sample with +11 mV of differential offset settled in 66 ns at the centred
+* CM and in 56 ns with it 12 mV lower (step, ss_hot, sample 10). The bottom of the swing and the tail have room
+* for it (headroom bench at ss_cold)
+XR1 vdd n1 vss rppd w=1u l=21.3u b=0
+XR2 n1 n2 vss rppd w=1u l=21.3u b=0
+XR3 n2 n3 vss rppd w=1u l=21.3u b=0
+XR4 n3 n4 vss rppd w=1u l=21.3u b=0
+XR5 n4 vcmref vss rppd w=1u l=21.3u b=0
 XR6 vcmref n6 vss rppd w=1u l=20u b=0
 XR7 n6 n7 vss rppd w=1u l=20u b=0
 XR8 n7 n8 vss rppd w=1u l=20u b=0
