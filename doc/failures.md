@@ -357,3 +357,19 @@ understood; the limit is a step-size setting of the bench.
 In the redrawn core the P1 well tie's corners were passed in the wrong order, which drew the strip rotated and gave
 Magic NW.e errors; and XCQ's ground via stack beside the cap tripped MIM.i. Fix: the corner order, and the stack
 moved under the N5 ground bus, joined to the plate on Metal5.
+
+## Summing-node drops unlike between the sides at 125 C (revision 4)
+Under mismatch at ss_hot the idle differential output spread -53 to +81 mV over 20 samples, and half the samples
+settled late. Cause: a fixed replica current lets the pair saturate near the midpoint's own junction leakage at
+125 C, and the midpoint copy (0.5/1 um devices) put -12 to +15 mV on the pair's gate drive. Fix: the replica line
+adds the leakage of dummy p+ diffusions (femtoamperes at -40 C, about 1 nA at 125 C) to a tenth of a sink-line
+finger, and the copy is drawn at 2/4 and 4/4 um: offset -11.0 to +10.9 mV at ss_hot, -4.7 to +4.4 mV at tt (mismatch,
+20 samples, extracted core, signoff sim of the revised network).
+
+## Settling under mismatch at the top of full scale (revision 4)
+With the offset within +-11 mV, 2 of 20 ss_hot samples still settled in 60.3 and 66.3 ns (step, 20 samples). Cause:
+at 125 C, slow, the step's top runs the boosted PMOS cascode into triode, and each mV that a positive offset adds to
+the top costs about a nanosecond; the output CM at its centre (cmshift swept from -17 to +8 mV at ss_hot: 47.6 to
+58.2 ns) leaves no room for it. Fix: the CM reference's tap at 0.600 VDD, the output CM about 12 mV under
+0.614 VDD: 45.2 to 56.5 ns over the same 20 samples; output_cm -21.2 mV worst of 20 at ff_hot and -20.6 mV worst
+of 100 at ff_cold (doc/cm_spread.md); tail headroom 21.9 mV at 1.14 V, slow, -40 C (headroom bench, schematic).
