@@ -372,4 +372,4 @@ at 125 C, slow, the step's top runs the boosted PMOS cascode into triode, and ea
 the top costs about a nanosecond; the output CM at its centre (cmshift swept from -17 to +8 mV at ss_hot: 47.6 to
 58.2 ns) leaves no room for it. Fix: the CM reference's tap at 0.600 VDD, the output CM about 12 mV under
 0.614 VDD: 45.2 to 56.5 ns over the same 20 samples; output_cm -21.2 mV worst of 20 at ff_hot and -20.6 mV worst
-of 100 at ff_cold (doc/cm_spread.md); tail headroom 21.9 mV at 1.14 V, slow, -40 C (headroom bench, schematic).
+of 100 at ff_cold (doc/cm_spread.md); tail headroom 21.9 mV at 1.14 V, slow, -40 C (headroom bench, signoff sim).
