@@ -18,27 +18,29 @@ cl1 outp 0 2p
 cl2 outn 0 2p
 
 * copies of one pair on the stage's own node voltages: the summing node at sum+ds, the output at out+dout
-* The pair alone is copied, with its bias lines and rstb, so that its current is read without the injector.
+* The pair alone is copied, with its bias lines, rstb and the clamp line, so that its current is read without the
+* injector.
 .param dr=1m dv=0.15
-.subckt paircopy out sum nline nrep rstb vdd ds=0 dout=0
+.subckt paircopy out sum nline nrep rstb clampb vdd ds=0 dout=0
 eout out2 0 value={v(out)+dout}
 esum sum2 0 value={v(sum)+ds}
 enl nline2 0 nline 0 1
 enr nrep2 0 nrep 0 1
 erstb rstb2 0 rstb 0 1
+ecl clampb2 0 clampb 0 1
 vam sum2 sum3 0
-xc out2 sum3 vdd 0 nline2 nrep2 rstb2 hakra_prpair
+xc out2 sum3 vdd 0 nline2 nrep2 rstb2 clampb2 hakra_prpair
 .ends paircopy
-xp0 outn xdut.sump xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb vdd paircopy ds=0 dout=0
-xn0 outp xdut.sumn xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb vdd paircopy ds=0 dout=0
-xpu outn xdut.sump xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb vdd paircopy ds={dr} dout=0
-xnu outp xdut.sumn xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb vdd paircopy ds={dr} dout=0
-xpd outn xdut.sump xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb vdd paircopy ds={-dr} dout=0
-xnd outp xdut.sumn xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb vdd paircopy ds={-dr} dout=0
-xph outn xdut.sump xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb vdd paircopy ds=0 dout={dv}
-xnh outp xdut.sumn xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb vdd paircopy ds=0 dout={dv}
-xpl outn xdut.sump xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb vdd paircopy ds=0 dout={-dv}
-xnl outp xdut.sumn xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb vdd paircopy ds=0 dout={-dv}
+xp0 outn xdut.sump xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb vdd paircopy ds=0 dout=0
+xn0 outp xdut.sumn xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb vdd paircopy ds=0 dout=0
+xpu outn xdut.sump xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb vdd paircopy ds={dr} dout=0
+xnu outp xdut.sumn xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb vdd paircopy ds={dr} dout=0
+xpd outn xdut.sump xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb vdd paircopy ds={-dr} dout=0
+xnd outp xdut.sumn xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb vdd paircopy ds={-dr} dout=0
+xph outn xdut.sump xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb vdd paircopy ds=0 dout={dv}
+xnh outp xdut.sumn xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb vdd paircopy ds=0 dout={dv}
+xpl outn xdut.sump xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb vdd paircopy ds=0 dout={-dv}
+xnl outp xdut.sumn xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb vdd paircopy ds=0 dout={-dv}
 
 * one copy of the whole network, with its own ipr sink, for the current into the summing nodes
 .subckt netcopy ip in sp sn op on rstb ib vdd

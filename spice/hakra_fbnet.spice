@@ -1,7 +1,7 @@
 * HAKRA feedback network with replica-biased pseudo-resistors and gate-current injectors
 
 * pseudo-resistor pair with its own midpoint-tracking gate bias
-.subckt hakra_prpair out sum vdd vss nline nrep rstb
+.subckt hakra_prpair out sum vdd vss nline nrep rstb clampb
 
 * the pair: 0.15/10 um, wells on VDD; the body effect lifts |Vt| so that the replica diode below keeps
 * 0.09 V or more across it at fast and hot, and no well junction loads the midpoint or the summing node
@@ -45,6 +45,12 @@ XCM mid vss cap_cmim w=18.3u l=18.3u
 * midpoint. At the operating point (openloop deck, nominal corners) it carries 1 fA at ss, -40 C, 1 pA at
 * tt, 6 pA at ss, 125 C and 22 pA beside the pair's 34 pA at ff, 125 C, where it lowers the resistance
 XCU mid mid sum vss sg13_lv_nmos w=1.5u l=10u ng=10
+
+* clamp pull-down on the copy: with the clamp line low it draws current out of the copy, so the copy and the gate
+* line fall and the pair conducts more. One finger of the pair's size. A PMOS because an lv NMOS passes nA at zero
+* VGS at fast and hot, an eighth of the replica's current; at the operating point its gate sits 0.38 to 0.46 V above
+* its source and it carries under 1 fA (pseudores op, five corners)
+XCL vss clampb copy vdd sg13_lv_pmos w=0.15u l=10u ng=1
 .ends hakra_prpair
 
 .subckt hakra_fbnet vinp vinn sump sumn outp outn vdd vss ipr rstb
@@ -82,8 +88,37 @@ XPN nline ipr vdd vdd sg13_lv_pmos w=1u l=1u ng=2
 XNL nline nline vss vss sg13_lv_nmos w=1.5u l=10u ng=10
 
 * pseudo-resistor pairs; side p from outn to sump
-XPRP outn sump vdd vss nline nrep rstb hakra_prpair
-XPRN outp sumn vdd vss nline nrep rstb hakra_prpair
+XPRP outn sump vdd vss nline nrep rstb clampb hakra_prpair
+XPRN outp sumn vdd vss nline nrep rstb clampb hakra_prpair
+
+* common-mode clamp. The pairs saturate near 20 pA at ss, -40 C (pseudores). A larger pull on both summing nodes,
+* such as a DC solver's gmin steps near 1e-12 S, leaves them at the input pair's cutoff with both outputs high, and
+* ngspice's stepping stalls there. When both outputs sit about 40 mV (-40 C) to 70 mV (125 C) above the summing nodes
+* (the clamp alone, swept at the five corners), the clamp line falls and both pairs are driven harder until the
+* summing nodes are back. At the operating point the outputs sit within 20 mV of the summing nodes or below them
+* (pseudores; op of the mismatch decks, 20 samples a corner), and in a differential swing one output lies below
+* them, so the clamp stays off
+* tail: four fingers of the sink-line device, 40 nA, which keeps the pair in weak inversion at every corner
+XST ct nline vss vss sg13_lv_nmos w=0.6u l=10u ng=4
+* summing-node side: one 0.5/1 um device per summing node; its gate passes femtoamperes (pseudores op)
+XSP cm sump ct vss sg13_lv_nmos w=0.5u l=1u ng=1
+XSN cm sumn ct vss sg13_lv_nmos w=0.5u l=1u ng=1
+* output side: two stacks of four of the same device, gates alternating on outp and outn, drains on VDD. A stack
+* conducts as a quarter of one device and as its lower output, so the summing-node side keeps most of the tail
+* until both outputs are up; the second stack swaps the order, so that neither output is favoured
+XSA1 ca1 outp ct vss sg13_lv_nmos w=0.5u l=1u ng=1
+XSA2 ca2 outn ca1 vss sg13_lv_nmos w=0.5u l=1u ng=1
+XSA3 ca3 outp ca2 vss sg13_lv_nmos w=0.5u l=1u ng=1
+XSA4 vdd outn ca3 vss sg13_lv_nmos w=0.5u l=1u ng=1
+XSB1 cb1 outn ct vss sg13_lv_nmos w=0.5u l=1u ng=1
+XSB2 cb2 outp cb1 vss sg13_lv_nmos w=0.5u l=1u ng=1
+XSB3 cb3 outn cb2 vss sg13_lv_nmos w=0.5u l=1u ng=1
+XSB4 vdd outp cb3 vss sg13_lv_nmos w=0.5u l=1u ng=1
+* summing-node side's current onto the clamp line, 1:1, 0.5/2 um for tens of nA
+XSM cm cm vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
+XSC clampb cm vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
+* reference: two fingers of the sink-line device, half the tail; the line falls once the summing-node side carries less
+XSR clampb nline vss vss sg13_lv_nmos w=0.3u l=10u ng=2
 
 * replica line. The midpoint's two p+ sources leak about 5 pA each at 125 C (well 0.44 V above them)
 * into a pair that saturates near 30 pA; a constant replica current large enough for 125 C would take the

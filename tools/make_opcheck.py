@@ -73,7 +73,7 @@ def main():
         lines.append(f"xr_{tag} d_{tag} g_{tag} s_{tag} b_{tag} {model} {params}")
     lines += [
         "",
-        ".nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm}",
+        ".nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm}",
         "* picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage",
         ".option gmin=1e-15",
         ".control",

@@ -373,3 +373,24 @@ the top costs about a nanosecond; the output CM at its centre (cmshift swept fro
 58.2 ns) leaves no room for it. Fix: the CM reference's tap at 0.600 VDD, the output CM about 12 mV under
 0.614 VDD: 45.2 to 56.5 ns over the same 20 samples; output_cm -21.2 mV worst of 20 at ff_hot and -20.6 mV worst
 of 100 at ff_cold (doc/cm_spread.md); tail headroom 21.9 mV at 1.14 V, slow, -40 C (headroom bench, signoff sim).
+
+## DC solve stalling at slow and cold
+At ss, -40 C four of the 20 mismatch samples fell back to ngspice's transient operating point, and other samples
+did under other solver options. Cause: ngspice's dynamic gmin stepping adds its conductance at every node, and
+about 21 nodes hang on each summing node (the input pair's gate nodes, the capacitors' terminals). Near 1e-12 S
+that pull exceeds what the pseudo-resistors deliver at ss, -40 C (about 20 pA, pseudores i150), so the summing
+nodes rest at the input pair's cutoff (0.612 V, tail at 64 mV) with both outputs high and the CMFB at its rail,
+and that branch ends at 0.86 to 1.15e-12 S (ngspice `set ngdebug` on the mismatch decks): the stepping stalls.
+Solver options and nodesets of parts of the stage only moved the failing samples, and a replica four times as
+strong at the same gate drive (XK, XKC and XR four times) still failed one of four. Fix: a common-mode clamp in hakra_fbnet. When both outputs sit about 40 mV (-40 C) to 70 mV
+(125 C) above both summing nodes, its line falls and XCL draws current out of each side's copy, so the gate lines
+fall and the pairs conduct more. At the operating point XCL's gate sits 0.38 to 0.46 V above its source and it
+carries under 1 fA (pseudores op, five corners). All 100 mismatch samples then solve directly (`signoff sim
+signoff/hakra.toml mismatch --samples 20`, five corners); with XCL's gate tied to VDD and the same draws, 9 of the
+20 at ss, -40 C fall back, and the offsets of the rest agree with the clamp's within 0.17 mV, the spread that a
+change of ngspice's gminfactor alone gives on one deck. The added devices shift the mismatch draws of the devices
+after them, so each sample's offset moved by up to 13 mV against the previous revision. Not taken on the way: an
+NMOS pulling the gate lines down solved all 100 too, but an lv NMOS at zero VGS passes 4 to 5 nA at ff, 125 C,
+an eighth of the replica's current, and took the pair from 732 to 516 Mohm there; a PMOS feeding the replica line
+latched with the copy above the midpoint; the clamp through an inverter, through the sink line, onto the follower
+or by switching part of the replica diode off failed 5 to 20 of the 20 samples at ss, -40 C.
