@@ -26,7 +26,8 @@ rsn sn vinn 500
 cl1 outp 0 2p
 cl2 outn 0 2p
 
-.nodeset v(sump)={vcm+cmshift} v(sumn)={vcm+cmshift} v(outp)={vcm+cmshift} v(outn)={vcm+cmshift}
+* starting values at the stage's own output CM, the CM reference's tap at 0.600 VDD, plus the shift
+.nodeset v(sump)={0.6*vdd+cmshift} v(sumn)={0.6*vdd+cmshift} v(outp)={0.6*vdd+cmshift} v(outn)={0.6*vdd+cmshift}
 * picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage
 .option gmin=1e-15
 .control

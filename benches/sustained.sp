@@ -22,8 +22,10 @@ cl2 outn 0 2p
 * current must still equal the summing node's leakage, so the node settles at the shift where the mean of the
 * two copies' currents equals the idle current. Copies h and l hold the outputs 150 mV above and below the
 * idle point and both summing nodes at the idle point plus the swept shift; copy 0 is idle.
+* Each copy's common-mode clamp takes the stage's own clamp line: in the stage the swing is differential, one
+* output lies below the summing nodes and the clamp stays off, while a copy's outputs move together.
 vshift shift 0 0
-.subckt sigcopy ip in sp sn op on vdd shift rstb ib dout=0 gain=1
+.subckt sigcopy ip in sp sn op on vdd shift rstb ib clampb dout=0 gain=1
 evip ip2 0 ip 0 1
 evin in2 0 in 0 1
 esp sp2 0 value={v(sp)+gain*v(shift)}
@@ -32,22 +34,25 @@ eop op2 0 value={v(op)+dout}
 eon on2 0 value={v(on)+dout}
 erstb rstb2 0 rstb 0 1
 eib ib2 0 ib 0 1
+eclb xc.clampb 0 clampb 0 1
 vamp sp2 sp3 0
 vamn sn2 sn3 0
 * the copy's own 1 uA sink, a copy of XNIP in the bias block (tests/test_bench_replicas.py holds them equal)
 xsink ipr ib2 0 0 sg13_lv_nmos w=1.28u l=1u ng=1
 xc ip2 in2 sp3 sn3 op2 on2 vdd 0 ipr rstb2 hakra_fbnet
 .ends sigcopy
-xc0 vinp vinn xdut.sump xdut.sumn outp outn vdd shift xdut.rstb ib sigcopy dout=0 gain=0
-xch vinp vinn xdut.sump xdut.sumn outp outn vdd shift xdut.rstb ib sigcopy dout=0.15
-xcl vinp vinn xdut.sump xdut.sumn outp outn vdd shift xdut.rstb ib sigcopy dout=-0.15
+xc0 vinp vinn xdut.sump xdut.sumn outp outn vdd shift xdut.rstb ib xdut.xfbnet.clampb sigcopy dout=0 gain=0
+xch vinp vinn xdut.sump xdut.sumn outp outn vdd shift xdut.rstb ib xdut.xfbnet.clampb sigcopy dout=0.15
+xcl vinp vinn xdut.sump xdut.sumn outp outn vdd shift xdut.rstb ib xdut.xfbnet.clampb sigcopy dout=-0.15
 
 * gigaohm nodes: a gmin of 1e-12 would carry as much as the leakage
 .option gmin=1e-15
 .nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm}
 
 .control
-dc vshift -0.3 0.3 2m
+* the sweep starts 150 mV below idle: further down the copies' pairs see more than 0.45 V, and at ss, -40 C
+* ngspice's DC solve falls back to its transient operating point there; the shift under the signal is upward
+dc vshift -0.15 0.3 2m
 * mean current of the two signal copies against the idle current, per side
 let excess_p = (i(v.xch.vamp)+i(v.xcl.vamp))/2-i(v.xc0.vamp)
 let excess_n = (i(v.xch.vamn)+i(v.xcl.vamn))/2-i(v.xc0.vamn)
@@ -59,7 +64,7 @@ let shift_n = 1
 meas dc shift_p when excess_p=0 cross=1
 meas dc shift_n when excess_n=0 cross=1
 if abs(shift_p) > 0.5 | abs(shift_n) > 0.5
-  echo "sustained: no balance within +-300 mV"
+  echo "sustained: no balance within -150 to +300 mV"
 else
   let shift_mv = 1000*max(abs(shift_p), abs(shift_n))
   let shift_p_mv = 1000*shift_p
