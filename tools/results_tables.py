@@ -234,7 +234,7 @@ def plots_section(run):
                                            f"(`model` bench of {run}); the model's figures are the model's."),
         ("plots/model_sweep.png", f"Settling against load, step size and source resistance, from the model alone "
                                   f"(model/sweep.py on the parameters fitted by the `model` bench of {run})."),
-        ("hakra_core_layout.png", "The drawn core, 161 x 98 um (layout/hakra_core.tcl, `make layout_png`)."),
+        ("hakra_core_layout.png", "The drawn core, 166 x 101 um (layout/hakra_core.tcl, `make layout_png`)."),
     ]
     return "\n\n".join(f"![{path}]({path})\n\n{caption}" for path, caption in figures)
 

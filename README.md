@@ -3,15 +3,20 @@
 HAKRA is a fully differential capacitive-feedback gain stage for IHP SG13G2 (sg13_lv devices). It has a closed-loop
 gain of 8, drives 2 pF per side from a 500 ohm per side source, and is the ADC driver of an industrial sensor-interface
 chip. It works from 1.14 to 1.26 V over -40 to 125 C. Full scale is 600 mVpp differential about an output common mode
-of 0.614 VDD.
+of 0.614 VDD; the common-mode reference's tap sits at 0.600 VDD, so the output common mode rests about 12 mV under
+it, within the specification's 30 mV, for room at the top of full scale at 125 C, slow.
 
 The OTA is an NMOS-input folded cascode with cascoded input devices and gain-boosted PMOS cascodes (one single-ended
 booster per side). Its common-mode feedback is continuous-time: an NMOS sense pair in deep triode (gates on the
 outputs) and a matched reference pair (gates on `vcmref`) each degenerate one branch of a small error amplifier, whose
 output drives part of the PMOS sources. The feedback network is 8 x 0.3 pF cap_cmim in and 0.3 pF across per side,
-with a MOS pseudo-resistor pair across each feedback capacitor, biased from the bench current; a PMOS gate-tunnelling
-injector on each summing node returns most of the input pair's gate current, and a power-on pulse ties each summing
-node to its output until the supply is up.
+with a MOS pseudo-resistor pair across each feedback capacitor, biased by a replica whose current follows the
+junction leakage it must carry (a share of the bench current plus the leakage of dummy p+ diffusions); a PMOS
+gate-tunnelling injector on each summing node returns most of the input pair's gate current. A common-mode clamp
+drives the pseudo-resistors harder when both outputs sit above both summing nodes, which happens only away from the
+operating point (in a DC solver's stepping, or at power-up). A power-on pulse ties each summing node to its output
+until the supply is up; once released, the detector latches and re-arms only below 0.53 to 0.75 V, so supply droops
+do not reset the stage.
 
 ```
             500R   Cin 2.4 pF (8 x 0.3 pF)    Cf 0.3 pF, pseudo-resistor pair and reset switch across it
@@ -25,7 +30,7 @@ node to its output until the supply is up.
                      +--+--------------+---------+                     |
   vinn --/\/\--+--||-- sumn   (mirror image of the feedback for the other side)
                   +-----------+  +-------------+  +-----------+
-     ibias 20 uA->| hakra_bias|  | hakra_cmref |  | hakra_por |-- rstb --> reset switches
+     ibias 20 uA->| hakra_bias|  | hakra_cmref |  | hakra_por |-- rstb --> reset switches (latched once released)
                   +-----------+  +-------------+  +-----------+
 ```
 
@@ -44,7 +49,7 @@ node to its output until the supply is up.
 
 The bench current `ibias` (20 uA) flows into the `ibias` pin from VDD; `ipr` is a 1 uA copy for the pseudo-resistors.
 doc/architecture.md describes the revision (boosters, CMFB on the PMOS sources, summing nodes, power-on pulse), and
-doc/hakra_core_layout.png shows the drawn core (161 x 98 um).
+doc/hakra_core_layout.png shows the drawn core (166 x 101 um).
 
 ## Results
 
@@ -139,8 +144,9 @@ Noise at tt (`noise` bench, 1 kHz to 20 MHz, input-referred): 39.9 uVrms, with t
 Core configuration, row core_dc_gain: 69.8 to 72.9 dB over the corners.
 <!-- extra: end -->
 
-The specification sets no limit on the differential output offset; doc/datasheet.md (Limits and open items) gives
-its cause at 125 C and what else the figures rest on.
+The specification sets no limit on the differential output offset; the project's own row `offset` holds it within
++-20 mV over 20 fixed-seed samples at every corner. doc/datasheet.md (Limits and open items) gives what else the
+figures rest on.
 
 ## Model
 
@@ -178,6 +184,8 @@ command (`signoff help`). Only the last line `SIGNOFF PASS` of a `signoff run` i
 - `make corners BENCH=openloop` runs one bench at each corner while you design; `make crossings` runs each block's
   shortest bench at the crossings of the ranges and writes doc/crossings.md; `make layout_png` redraws the layout
   picture.
+- `make cm-spread` runs the mismatch bench over 100 fixed-seed samples at ff_cold and writes the output common
+  mode's spread (doc/cm_spread.md).
 - `make por-trip` runs the power-on detector at the corners, the crossings, the mixed corners sf and fs, and 100
   fixed-seed mismatch samples at its two ends, and writes doc/por_trip.md.
 - After `make signoff`, `make results` rewrites the generated tables in this file and in doc/datasheet.md, and

@@ -219,3 +219,22 @@ CPU: the step bench takes about 27 s of CPU a run on the extracted core, so 100 
 a droop run (13.4 us of transient) about twice a step run, four a corner; the sustained bench's 20 samples a DC
 sweep each. Together about 55 CPU-min added to a run of about 40 CPU-min; CI must stay within 30 minutes of wall
 time, which is checked by timing the whole `signoff run` (review RV4-5).
+
+## Revision 4 as built
+
+- Feedback network: the replica line is a tenth of a sink-line finger through a 10:1 PMOS mirror plus the leakage
+  of 40 dummy p+ diffusions, on a ten-device series diode; each one-finger copy carries about ten times the line
+  (XK 4.6 nA at ss, -40 C to 30 nA at ff, 125 C, op of the openloop deck). The midpoint copy is 2/4 and 4/4 um.
+  An NMOS diode XCU from each midpoint to its summing node, and a common-mode clamp (a detector pair on 40 nA that
+  compares both summing nodes with both outputs, and a PMOS per side that pulls the copy down when its line
+  falls), let the DC solve converge at every sample: gmin stepping otherwise stalls on a branch where both summing
+  nodes rest at the input pair's cutoff (doc/failures.md, DC solve stalling at slow and cold). At the operating
+  point the clamp's PMOS carries under 1 fA.
+- Common-mode reference: the tap at 0.600 VDD. The output CM rests about 12 mV under 0.614 VDD, which gives the top
+  of full scale its room at 125 C, slow, under mismatch (doc/failures.md, Settling under mismatch at the top of full
+  scale); output_cm keeps 8 mV or more of its 30 mV over 20 samples and 9.4 mV over 100 samples at ff_cold
+  (doc/cm_spread.md).
+- Fold reference, CMFB error amplifier, power-on detector and layout as planned above (doc/failures.md, revision 4
+  notes).
+- Benches: the outputs are nodeset at the output CM as well as the summing nodes; cmshift starts at the stage's own
+  output CM; the sustained bench's copies take the stage's clamp line and its sweep starts 150 mV below idle.

@@ -241,7 +241,7 @@ version: NMOS-input folded cascode, triode CMFB, 2.4 pF in and 0.3 pF across, 2 
 | supply and swing | 1.8 V, 1.6 Vpp differential (0.8 V per side) | 1.14 to 1.26 V, 600 mVpp differential (0.3 V per side) | thin-oxide devices at 1.2 V; four stacked devices and 0.3 V of swing must fit in 1.14 V |
 | overdrive allocation | about 0.2 V NMOS, 0.25 V PMOS; more of the room to the PMOS | PMOS sources and cascodes wide, in weak to moderate inversion; the sources' VSD set by a fold reference near 0.17 to 0.2 V; NMOS sinks at about 0.3 V with L = 2 um; the tail kept above its saturation voltage at the lowest input common mode | at 1.14 V there is no room for 0.2 V overdrives on every device; the boosters let the PMOS cascode work with under 0.1 V across it at the top of full scale |
 | channel lengths | L 0.8 um (NMOS), 1.2 um (PMOS) for gain; A0 1.3k to 2.5k | input pair 0.13 um, NMOS cascodes 0.5 um, PMOS 0.3 um with gain boosting, sinks 2 um, tail 1 um; A0 69.8 to 72.9 dB | the short pair keeps the summing nodes' gate leakage and capacitance low; the DC gain comes from the boosters instead of long PMOS devices, which would need more VSD |
-| common-mode level | set by the design, about 0.97 V at 1.8 V | 0.614 VDD from an rppd divider, 0.70 V at 1.14 V | the input pair sits at the output common mode; 0.614 VDD leaves the pair and tail their headroom below and the sources and cascodes theirs above |
+| common-mode level | set by the design, about 0.97 V at 1.8 V | 0.614 VDD in the specification, 0.70 V at 1.14 V; the rppd divider's tap at 0.600 VDD rests the output CM about 12 mV under it | the input pair sits at the output common mode; 0.614 VDD leaves the pair and tail their headroom below and the sources and cascodes theirs above |
 | CMFB | triode sense devices set the tail's gate directly | triode sense pair and a matched triode reference pair degenerate the branches of an error amplifier, which drives part of the PMOS sources | the review of the plan put the direct form at 60 to 110 mV of output common-mode error under mismatch (doc/design_review.rst, DR-1); the error amplifier adds DC gain to the CM loop |
 | supply rejection | not specified | at least 40 dB at 1 MHz, worst of 20 samples | HAKRA shares its supply with a logic core. The PMOS bias lines are referred to VDD and decoupled to it, the NMOS lines to vss, and the fold reference hangs from VDD, so supply steps reach both sides alike |
 | DC operating point | large resistors across Cf | MOS pseudo-resistor pairs biased from the bench current, a gate-current injector on each summing node, power-on reset switches | resistors of 530 Mohm and more cannot be drawn; the summing nodes must carry only picoamperes |
@@ -256,9 +256,12 @@ bench current off by more than a few percent has not been run.
 
 Power-up. A power-on block holds each summing node at its output until the supply is up, so the stage starts as a
 unity-gain buffer at the output common mode. On a 1 us ramp it releases 1 to 6 us after VDD passes 90 %; on a slow
-ramp it releases once VDD has passed its trip (0.76 to 1.10 V over the corners, the mixed corners and mismatch,
+ramp it releases once VDD has passed its trip (0.74 to 1.10 V over the corners, the mixed corners and mismatch,
 doc/por_trip.md) plus the timer. The stage amplifies within 10 us of power-up (rows `startup`,
-`gain_after_startup`, `gain_after_slow_startup`). Bring the source's common mode up with or before VDD.
+`gain_after_startup`, `gain_after_slow_startup`). Bring the source's common mode up with or before VDD. Once
+released the detector latches: a droop from 1.14 to 1.0 V of 1 or 10 us does not reset the stage (rows
+`droop_no_reset`, `droop_gain`), and VDD must fall below its re-arm level, 0.53 to 0.75 V (doc/por_trip.md), for
+the next power-up to get a full reset.
 
 Input source and load. The rows were measured with 500 ohm per side and 2 pF per side. The source resistance
 charges the 2.4 pF input capacitors and adds to the settling time; the load sets the OTA's crossover. Outside
@@ -318,20 +321,19 @@ The rows that are not met are listed in signoff/pending, each with its best figu
 
 Beyond the rows:
 
-- The differential output offset has no limit in the specification. Over the 20 fixed-seed samples it stays within
-  -22 to +9 mV at -40 and 27 C but reaches -53 to +81 mV at ss_hot and -43 to +45 mV at ff_hot, because at 125 C
-  the summing nodes sit 50 to 60 mV from their outputs (junction leakage into the pseudo-resistors' midpoints) and the
-  two sides' drops differ (doc/failures.md, Pair wells on the outputs).
+- The differential output offset has no limit in the specification; the project's own row `offset` holds it within
+  +-20 mV over 20 fixed-seed samples at every corner (results table). At 125 C most of it is the two summing nodes'
+  drops across their pseudo-resistors, which the leakage-tracking replica keeps small and alike.
+- The output common mode rests about 12 mV under 0.614 VDD by design (the CM reference's tap at 0.600 VDD): at
+  125 C, slow, the top of full scale runs the boosted PMOS cascode into triode and a mismatch sample's positive
+  offset lengthens its settling (doc/failures.md, Settling under mismatch at the top of full scale).
 - hakra_bias, hakra_cmref, hakra_fbnet and hakra_por are simulated as schematics. Their junction areas are the
   kit's defaults from w and ng, and the feedback network carries estimated bottom-plate and wiring capacitors, so
   the picoampere figures at 125 C (summing-node leakage, pseudo-resistor drop, sustained shift, offset) rest on
   those areas.
-- In some benches (opcheck and openloop at ss_cold and ff_cold, boostloop and one cmshift point at ss_cold, four
-  of the 100 mismatch samples) the DC solve falls back to ngspice's transient operating point, which the sign-off
-  run notes. The opcheck and openloop figures there (idle margin 38.7 and 78.7 mV, DC gain 71.5 and 72.9 dB)
-  follow the trends of the other corners, and the four
-  samples' output common mode (-3.0 to 2.8 mV), supply rejection (59.6 to 74.3 dB) and offset (-1.5 to 5.0 mV)
-  lie inside the spread of the other samples; the picoampere benches (pseudores, sustained, highpass) solve
-  directly.
-- The power-on release on a slow ramp is 0.7804 V at worst under mismatch at ff, 125 C, 1.14 V, 0.4 mV above
+- Every bench whose figure rests on the summing nodes' DC solves its operating point directly; a run that takes
+  ngspice's transient operating point has its figures voided by the bench's post step (benches/direct_op.py) and
+  fails its row. The sustained bench's sweep starts 150 mV below idle, since further down its copies of the
+  network fall back at ss, -40 C.
+- The power-on release on a slow ramp is 0.7822 V at worst under mismatch at ff, 125 C, 1.14 V, 2.2 mV above
   the 0.78 V row (doc/por_trip.md, 100 samples).
