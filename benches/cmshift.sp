@@ -26,8 +26,9 @@ rsn sn vinn 500
 cl1 outp 0 2p
 cl2 outn 0 2p
 
-* starting values at the stage's own output CM, the CM reference's tap at 0.600 VDD, plus the shift
-.nodeset v(sump)={0.6*vdd+cmshift} v(sumn)={0.6*vdd+cmshift} v(outp)={0.6*vdd+cmshift} v(outn)={0.6*vdd+cmshift}
+* starting values near the stage's own output CM (the CM reference's tap, 0.601 to 0.611 VDD), plus the shift
+* the common-mode clamp starts off: at the operating point its line sits 48 to 69 mV under VDD
+.nodeset v(sump)={0.6*vdd+cmshift} v(sumn)={0.6*vdd+cmshift} v(outp)={0.6*vdd+cmshift} v(outn)={0.6*vdd+cmshift} v(xfbnet.clampb)={vdd-0.06}
 * picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage
 .option gmin=1e-15
 .control

@@ -24,7 +24,8 @@ cl1 outp 0 2p
 cl2 outn 0 2p
 
 * Newton misses the operating point from its default start at slow and cold; it starts here instead
-.nodeset v(sump)={vcm} v(sumn)={vcm} v(outp)={vcm} v(outn)={vcm}
+* the common-mode clamp starts off: at the operating point its line sits 48 to 69 mV under VDD
+.nodeset v(sump)={vcm} v(sumn)={vcm} v(outp)={vcm} v(outn)={vcm} v(xfbnet.clampb)={vdd-0.06}
 
 * operating point
 * picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage

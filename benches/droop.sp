@@ -22,7 +22,8 @@ rsn sn vinn 500
 cl1 outp 0 2p
 cl2 outn 0 2p
 
-.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm}
+* the common-mode clamp starts off: at the operating point its line sits 48 to 69 mV under VDD
+.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm} v(xdut.xfbnet.clampb)={vdd-0.06}
 * picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage
 .option gmin=1e-15
 

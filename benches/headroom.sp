@@ -33,7 +33,8 @@ xr6 d6 g6 s6 vdd sg13_lv_pmos w=150u l=0.3u ng=15
 eds da 0 xdut.xcore.sa 0 1
 xrs da outn 0 0 sg13_lv_nmos w=1.5u l=5.7u ng=1
 
-.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm}
+* the common-mode clamp starts off: at the operating point its line sits 48 to 69 mV under VDD
+.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm} v(xdut.xfbnet.clampb)={vdd-0.06}
 * picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage
 .option gmin=1e-15
 .control

@@ -19,7 +19,8 @@ cl2 outn 0 2p
 
 * gigaohm nodes: a gmin of 1e-12 would carry as much as the pseudo-resistors
 .option gmin=1e-15
-.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm}
+* the common-mode clamp starts off: at the operating point its line sits 48 to 69 mV under VDD
+.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm} v(xdut.xfbnet.clampb)={vdd-0.06}
 
 .control
 ac dec 20 0.1 1e6

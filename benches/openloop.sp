@@ -25,7 +25,8 @@ xr7 d7 g7 s7 0 sg13_lv_nmos w=80u l=2u ng=8
 eg9 g9 0 xdut.vbn0 0 1
 xr9 s7 g9 0 0 sg13_lv_nmos w=80u l=2u ng=8
 
-.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm}
+* the common-mode clamp starts off: at the operating point its line sits 48 to 69 mV under VDD
+.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm} v(xdut.xfbnet.clampb)={vdd-0.06}
 * picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage
 .option gmin=1e-15
 .control

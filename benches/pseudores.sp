@@ -62,7 +62,8 @@ xnet vinp vinn xdut.sump xdut.sumn outp outn xdut.rstb ib vdd netcopy
 
 * gigaohm nodes: a gmin of 1e-12 would carry as much as the leakage
 .option gmin=1e-15
-.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm}
+* the common-mode clamp starts off: at the operating point its line sits 48 to 69 mV under VDD
+.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm} v(xdut.xfbnet.clampb)={vdd-0.06}
 
 .control
 op

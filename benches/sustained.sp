@@ -47,7 +47,8 @@ xcl vinp vinn xdut.sump xdut.sumn outp outn vdd shift xdut.rstb ib xdut.xfbnet.c
 
 * gigaohm nodes: a gmin of 1e-12 would carry as much as the leakage
 .option gmin=1e-15
-.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm}
+* the common-mode clamp starts off: at the operating point its line sits 48 to 69 mV under VDD
+.nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm} v(xdut.xfbnet.clampb)={vdd-0.06}
 
 .control
 * the sweep starts 150 mV below idle: further down the copies' pairs see more than 0.45 V, and at ss, -40 C

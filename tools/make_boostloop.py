@@ -64,7 +64,8 @@ def main():
     deck += SOURCE_AND_LOADS
     deck += [
         "* Newton misses the operating point from its default start at slow and cold; it starts here instead",
-        ".nodeset v(sump)={vcm} v(sumn)={vcm} v(outp)={vcm} v(outn)={vcm}",
+        "* the common-mode clamp starts off: at the operating point its line sits 48 to 69 mV under VDD",
+        ".nodeset v(sump)={vcm} v(sumn)={vcm} v(outp)={vcm} v(outn)={vcm} v(xfbnet.clampb)={vdd-0.06}",
         "* picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage",
         ".option gmin=1e-15",
         "",

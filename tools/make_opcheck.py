@@ -73,7 +73,8 @@ def main():
         lines.append(f"xr_{tag} d_{tag} g_{tag} s_{tag} b_{tag} {model} {params}")
     lines += [
         "",
-        ".nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm}",
+        "* the common-mode clamp starts off: at the operating point its line sits 48 to 69 mV under VDD",
+        ".nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm} v(xdut.xfbnet.clampb)={vdd-0.06}",
         "* picoampere summing nodes: a gmin of 1e-12 would carry as much as their leakage",
         ".option gmin=1e-15",
         ".control",

@@ -3,8 +3,9 @@
 HAKRA is a fully differential capacitive-feedback gain stage for IHP SG13G2 (sg13_lv devices). It has a closed-loop
 gain of 8, drives 2 pF per side from a 500 ohm per side source, and is the ADC driver of an industrial sensor-interface
 chip. It works from 1.14 to 1.26 V over -40 to 125 C. Full scale is 600 mVpp differential about an output common mode
-of 0.614 VDD; the common-mode reference's tap sits at 0.600 VDD, so the output common mode rests about 12 mV under
-it, within the specification's 30 mV, for room at the top of full scale at 125 C, slow.
+of 0.614 VDD. The common-mode reference's tap falls with temperature, from 0.611 VDD at -40 C to 0.601 VDD at
+125 C, so the output common mode rests near 0.614 VDD cold, where the input pair's tail needs the room, and about
+12 mV under it hot, where the top of full scale needs it; within the specification's 30 mV.
 
 The OTA is an NMOS-input folded cascode with cascoded input devices and gain-boosted PMOS cascodes (one single-ended
 booster per side). Its common-mode feedback is continuous-time: an NMOS sense pair in deep triode (gates on the

@@ -230,10 +230,10 @@ time, which is checked by timing the whole `signoff run` (review RV4-5).
   falls), let the DC solve converge at every sample: gmin stepping otherwise stalls on a branch where both summing
   nodes rest at the input pair's cutoff (doc/failures.md, DC solve stalling at slow and cold). At the operating
   point the clamp's PMOS carries under 1 fA.
-- Common-mode reference: the tap at 0.600 VDD. The output CM rests about 12 mV under 0.614 VDD, which gives the top
-  of full scale its room at 125 C, slow, under mismatch (doc/failures.md, Settling under mismatch at the top of full
-  scale); output_cm keeps 8 mV or more of its 30 mV over 20 samples and 9.4 mV over 100 samples at ff_cold
-  (doc/cm_spread.md).
+- Common-mode reference: four rsil units (+3100 ppm/K) make about 9 % of the rppd divider's upper leg, so the tap
+  falls from 0.611 VDD at -40 C to 0.601 VDD at 125 C. Cold, the input pair's tail keeps its 30 mV of idle margin
+  (the inputs sit at the output CM); hot, the output CM about 12 mV under 0.614 VDD gives the top of full scale
+  its room under mismatch (doc/failures.md, Settling under mismatch at the top of full scale).
 - Fold reference, CMFB error amplifier, power-on detector and layout as planned above (doc/failures.md, revision 4
   notes).
 - Benches: the outputs are nodeset at the output CM as well as the summing nodes; cmshift starts at the stage's own

@@ -13,64 +13,64 @@ its figures are held to every row of signoff/hakra.limits.toml and signoff/hakra
 
 | crossing | bench | row | figure | value | limit | result |
 |---|---|---|---|---|---|---|
-| ff_cold_wcs | cmloop | pm_cmfb | cmloop.pm_deg | 66.27 | >= 50 | met |
-| ff_cold_wcs | dmloop | pm_diff | dmloop.pm_deg | 91.88 | >= 60 | met |
-| ff_cold_wcs | highpass | highpass_corner | highpass.f_hp_hz | 236.9 | <= 1000 | met |
-| ff_cold_wcs | opcheck | idle_saturation_margin | opcheck.sat_margin_mv | 54.69 | >= 30 | met |
-| ff_cold_wcs | openloop | dc_gain | openloop.a0_db | 71.99 | >= 62 | met |
+| ff_cold_wcs | cmloop | pm_cmfb | cmloop.pm_deg | 66.93 | >= 50 | met |
+| ff_cold_wcs | dmloop | pm_diff | dmloop.pm_deg | 91.83 | >= 60 | met |
+| ff_cold_wcs | highpass | highpass_corner | highpass.f_hp_hz | 237.3 | <= 1000 | met |
+| ff_cold_wcs | opcheck | idle_saturation_margin | opcheck.sat_margin_mv | 54.68 | >= 30 | met |
+| ff_cold_wcs | openloop | dc_gain | openloop.a0_db | 72.07 | >= 62 | met |
 | ff_cold_wcs | por | por_held_100us | por.pulse_ok_100us | 1 | >= 1 | met |
 | ff_cold_wcs | por | por_held_1us | por.pulse_ok_1us | 1 | >= 1 | met |
 | ff_cold_wcs | por | por_rearm_level | por.rearm_v | 0.5519 | 0.5 to 0.8 | met |
 | ff_cold_wcs | por | por_rearm | por.rearmed_0v5 | 1 | >= 1 | met |
 | ff_cold_wcs | por | por_release_1us | por.release_us_1us | 5.287 | 1 to 6 | met |
 | ff_cold_wcs | por | por_release_vdd_100us | por.vdd_release_v_100us | 0.8814 | >= 0.78 | met |
-| ff_cold_wcs | pseudores | summing_node_leakage | pseudores.i_net_pa | 8.747 | <= 20 | met |
-| ff_cold_wcs | pseudores | pseudo_resistor | pseudores.r_mohm | 1478 | >= 530 | met |
+| ff_cold_wcs | pseudores | summing_node_leakage | pseudores.i_net_pa | 10.23 | <= 20 | met |
+| ff_cold_wcs | pseudores | pseudo_resistor | pseudores.r_mohm | 1488 | >= 530 | met |
 | ff_cold_wcs | step | gain | step.gain | 7.98 | 7.88 to 8.12 | met |
 | ff_cold_wcs | step | gain_mismatch | step.gain | 7.98 | 7.88 to 8.12 | met |
-| ff_cold_wcs | step | settling | step.settle_ns | 37.41 | <= 60 | met |
-| ff_cold_wcs | step | settling_stretch | step.settle_ns | 37.41 | <= 40 | met |
-| ff_cold_wcs | step | settling_mismatch | step.settle_ns | 37.41 | <= 60 | met |
-| ff_hot_1v14 | cmloop | pm_cmfb | cmloop.pm_deg | 70.03 | >= 50 | met |
-| ff_hot_1v14 | dmloop | pm_diff | dmloop.pm_deg | 87.3 | >= 60 | met |
-| ff_hot_1v14 | highpass | highpass_corner | highpass.f_hp_hz | 816.4 | <= 1000 | met |
+| ff_cold_wcs | step | settling | step.settle_ns | 37.43 | <= 60 | met |
+| ff_cold_wcs | step | settling_stretch | step.settle_ns | 37.43 | <= 40 | met |
+| ff_cold_wcs | step | settling_mismatch | step.settle_ns | 37.43 | <= 60 | met |
+| ff_hot_1v14 | cmloop | pm_cmfb | cmloop.pm_deg | 70.07 | >= 50 | met |
+| ff_hot_1v14 | dmloop | pm_diff | dmloop.pm_deg | 87.31 | >= 60 | met |
+| ff_hot_1v14 | highpass | highpass_corner | highpass.f_hp_hz | 823.7 | <= 1000 | met |
 | ff_hot_1v14 | opcheck | idle_saturation_margin | opcheck.sat_margin_mv | 36.01 | >= 30 | met |
-| ff_hot_1v14 | openloop | dc_gain | openloop.a0_db | 69.6 | >= 62 | met |
+| ff_hot_1v14 | openloop | dc_gain | openloop.a0_db | 69.59 | >= 62 | met |
 | ff_hot_1v14 | por | por_held_100us | por.pulse_ok_100us | 1 | >= 1 | met |
 | ff_hot_1v14 | por | por_held_1us | por.pulse_ok_1us | 1 | >= 1 | met |
 | ff_hot_1v14 | por | por_rearm_level | por.rearm_v | 0.5673 | 0.5 to 0.8 | met |
 | ff_hot_1v14 | por | por_rearm | por.rearmed_0v5 | 1 | >= 1 | met |
 | ff_hot_1v14 | por | por_release_1us | por.release_us_1us | 1.919 | 1 to 6 | met |
 | ff_hot_1v14 | por | por_release_vdd_100us | por.vdd_release_v_100us | 0.7994 | >= 0.78 | met |
-| ff_hot_1v14 | pseudores | summing_node_leakage | pseudores.i_net_pa | 3.725 | <= 20 | met |
-| ff_hot_1v14 | pseudores | pseudo_resistor | pseudores.r_mohm | 663.6 | >= 530 | met |
-| ff_hot_1v14 | step | gain | step.gain | 7.96 | 7.88 to 8.12 | met |
-| ff_hot_1v14 | step | gain_mismatch | step.gain | 7.96 | 7.88 to 8.12 | met |
-| ff_hot_1v14 | step | settling | step.settle_ns | 49.66 | <= 60 | met |
-| ff_hot_1v14 | step | settling_stretch | step.settle_ns | 49.66 | <= 40 | missed (stretch row, gates nothing) |
-| ff_hot_1v14 | step | settling_mismatch | step.settle_ns | 49.66 | <= 60 | met |
-| ss_cold_1v26 | cmloop | pm_cmfb | cmloop.pm_deg | 64.36 | >= 50 | met |
-| ss_cold_1v26 | dmloop | pm_diff | dmloop.pm_deg | 91.13 | >= 60 | met |
-| ss_cold_1v26 | highpass | highpass_corner | highpass.f_hp_hz | 146.7 | <= 1000 | met |
-| ss_cold_1v26 | opcheck | idle_saturation_margin | opcheck.sat_margin_mv | 51.99 | >= 30 | met |
-| ss_cold_1v26 | openloop | dc_gain | openloop.a0_db | 72.31 | >= 62 | met |
+| ff_hot_1v14 | pseudores | summing_node_leakage | pseudores.i_net_pa | 3.493 | <= 20 | met |
+| ff_hot_1v14 | pseudores | pseudo_resistor | pseudores.r_mohm | 658.4 | >= 530 | met |
+| ff_hot_1v14 | step | gain | step.gain | 7.959 | 7.88 to 8.12 | met |
+| ff_hot_1v14 | step | gain_mismatch | step.gain | 7.959 | 7.88 to 8.12 | met |
+| ff_hot_1v14 | step | settling | step.settle_ns | 50.59 | <= 60 | met |
+| ff_hot_1v14 | step | settling_stretch | step.settle_ns | 50.59 | <= 40 | missed (stretch row, gates nothing) |
+| ff_hot_1v14 | step | settling_mismatch | step.settle_ns | 50.59 | <= 60 | met |
+| ss_cold_1v26 | cmloop | pm_cmfb | cmloop.pm_deg | 65.29 | >= 50 | met |
+| ss_cold_1v26 | dmloop | pm_diff | dmloop.pm_deg | 91.06 | >= 60 | met |
+| ss_cold_1v26 | highpass | highpass_corner | highpass.f_hp_hz | 149.2 | <= 1000 | met |
+| ss_cold_1v26 | opcheck | idle_saturation_margin | opcheck.sat_margin_mv | 51.98 | >= 30 | met |
+| ss_cold_1v26 | openloop | dc_gain | openloop.a0_db | 72.41 | >= 62 | met |
 | ss_cold_1v26 | por | por_held_100us | por.pulse_ok_100us | 1 | >= 1 | met |
 | ss_cold_1v26 | por | por_held_1us | por.pulse_ok_1us | 1 | >= 1 | met |
 | ss_cold_1v26 | por | por_rearm_level | por.rearm_v | 0.7415 | 0.5 to 0.8 | met |
 | ss_cold_1v26 | por | por_rearm | por.rearmed_0v5 | 1 | >= 1 | met |
 | ss_cold_1v26 | por | por_release_1us | por.release_us_1us | 5.108 | 1 to 6 | met |
 | ss_cold_1v26 | por | por_release_vdd_100us | por.vdd_release_v_100us | 1.142 | >= 0.78 | met |
-| ss_cold_1v26 | pseudores | summing_node_leakage | pseudores.i_net_pa | 2.872 | <= 20 | met |
-| ss_cold_1v26 | pseudores | pseudo_resistor | pseudores.r_mohm | 2364 | >= 530 | met |
+| ss_cold_1v26 | pseudores | summing_node_leakage | pseudores.i_net_pa | 3.072 | <= 20 | met |
+| ss_cold_1v26 | pseudores | pseudo_resistor | pseudores.r_mohm | 2330 | >= 530 | met |
 | ss_cold_1v26 | step | gain | step.gain | 7.981 | 7.88 to 8.12 | met |
 | ss_cold_1v26 | step | gain_mismatch | step.gain | 7.981 | 7.88 to 8.12 | met |
-| ss_cold_1v26 | step | settling | step.settle_ns | 38.62 | <= 60 | met |
-| ss_cold_1v26 | step | settling_stretch | step.settle_ns | 38.62 | <= 40 | met |
-| ss_cold_1v26 | step | settling_mismatch | step.settle_ns | 38.62 | <= 60 | met |
-| ss_hot_bcs | cmloop | pm_cmfb | cmloop.pm_deg | 70.22 | >= 50 | met |
+| ss_cold_1v26 | step | settling | step.settle_ns | 38.46 | <= 60 | met |
+| ss_cold_1v26 | step | settling_stretch | step.settle_ns | 38.46 | <= 40 | met |
+| ss_cold_1v26 | step | settling_mismatch | step.settle_ns | 38.46 | <= 60 | met |
+| ss_hot_bcs | cmloop | pm_cmfb | cmloop.pm_deg | 70.25 | >= 50 | met |
 | ss_hot_bcs | dmloop | pm_diff | dmloop.pm_deg | 86.41 | >= 60 | met |
-| ss_hot_bcs | highpass | highpass_corner | highpass.f_hp_hz | 319.3 | <= 1000 | met |
-| ss_hot_bcs | opcheck | idle_saturation_margin | opcheck.sat_margin_mv | 20.26 | >= 30 | NOT met |
+| ss_hot_bcs | highpass | highpass_corner | highpass.f_hp_hz | 320.8 | <= 1000 | met |
+| ss_hot_bcs | opcheck | idle_saturation_margin | opcheck.sat_margin_mv | 20.24 | >= 30 | NOT met |
 | ss_hot_bcs | openloop | dc_gain | openloop.a0_db | 69.98 | >= 62 | met |
 | ss_hot_bcs | por | por_held_100us | por.pulse_ok_100us | 1 | >= 1 | met |
 | ss_hot_bcs | por | por_held_1us | por.pulse_ok_1us | 1 | >= 1 | met |
@@ -78,13 +78,13 @@ its figures are held to every row of signoff/hakra.limits.toml and signoff/hakra
 | ss_hot_bcs | por | por_rearm | por.rearmed_0v5 | 1 | >= 1 | met |
 | ss_hot_bcs | por | por_release_1us | por.release_us_1us | 1.938 | 1 to 6 | met |
 | ss_hot_bcs | por | por_release_vdd_100us | por.vdd_release_v_100us | 1.032 | >= 0.78 | met |
-| ss_hot_bcs | pseudores | summing_node_leakage | pseudores.i_net_pa | 1.046 | <= 20 | met |
-| ss_hot_bcs | pseudores | pseudo_resistor | pseudores.r_mohm | 1381 | >= 530 | met |
+| ss_hot_bcs | pseudores | summing_node_leakage | pseudores.i_net_pa | 1.093 | <= 20 | met |
+| ss_hot_bcs | pseudores | pseudo_resistor | pseudores.r_mohm | 1377 | >= 530 | met |
 | ss_hot_bcs | step | gain | step.gain | 7.97 | 7.88 to 8.12 | met |
 | ss_hot_bcs | step | gain_mismatch | step.gain | 7.97 | 7.88 to 8.12 | met |
-| ss_hot_bcs | step | settling | step.settle_ns | 46.17 | <= 60 | met |
-| ss_hot_bcs | step | settling_stretch | step.settle_ns | 46.17 | <= 40 | missed (stretch row, gates nothing) |
-| ss_hot_bcs | step | settling_mismatch | step.settle_ns | 46.17 | <= 60 | met |
+| ss_hot_bcs | step | settling | step.settle_ns | 46.61 | <= 60 | met |
+| ss_hot_bcs | step | settling_stretch | step.settle_ns | 46.61 | <= 40 | missed (stretch row, gates nothing) |
+| ss_hot_bcs | step | settling_mismatch | step.settle_ns | 46.61 | <= 60 | met |
 
 1 row(s) not met at the crossings.
 

@@ -241,7 +241,7 @@ version: NMOS-input folded cascode, triode CMFB, 2.4 pF in and 0.3 pF across, 2 
 | supply and swing | 1.8 V, 1.6 Vpp differential (0.8 V per side) | 1.14 to 1.26 V, 600 mVpp differential (0.3 V per side) | thin-oxide devices at 1.2 V; four stacked devices and 0.3 V of swing must fit in 1.14 V |
 | overdrive allocation | about 0.2 V NMOS, 0.25 V PMOS; more of the room to the PMOS | PMOS sources and cascodes wide, in weak to moderate inversion; the sources' VSD set by a fold reference near 0.17 to 0.2 V; NMOS sinks at about 0.3 V with L = 2 um; the tail kept above its saturation voltage at the lowest input common mode | at 1.14 V there is no room for 0.2 V overdrives on every device; the boosters let the PMOS cascode work with under 0.1 V across it at the top of full scale |
 | channel lengths | L 0.8 um (NMOS), 1.2 um (PMOS) for gain; A0 1.3k to 2.5k | input pair 0.13 um, NMOS cascodes 0.5 um, PMOS 0.3 um with gain boosting, sinks 2 um, tail 1 um; A0 69.8 to 72.9 dB | the short pair keeps the summing nodes' gate leakage and capacitance low; the DC gain comes from the boosters instead of long PMOS devices, which would need more VSD |
-| common-mode level | set by the design, about 0.97 V at 1.8 V | 0.614 VDD in the specification, 0.70 V at 1.14 V; the rppd divider's tap at 0.600 VDD rests the output CM about 12 mV under it | the input pair sits at the output common mode; 0.614 VDD leaves the pair and tail their headroom below and the sources and cascodes theirs above |
+| common-mode level | set by the design, about 0.97 V at 1.8 V | 0.614 VDD in the specification, 0.70 V at 1.14 V; the divider's tap falls from 0.611 VDD at -40 C to 0.601 VDD at 125 C (rsil in its upper leg) | the input pair sits at the output common mode; 0.614 VDD leaves the pair and tail their headroom below and the sources and cascodes theirs above |
 | CMFB | triode sense devices set the tail's gate directly | triode sense pair and a matched triode reference pair degenerate the branches of an error amplifier, which drives part of the PMOS sources | the review of the plan put the direct form at 60 to 110 mV of output common-mode error under mismatch (doc/design_review.rst, DR-1); the error amplifier adds DC gain to the CM loop |
 | supply rejection | not specified | at least 40 dB at 1 MHz, worst of 20 samples | HAKRA shares its supply with a logic core. The PMOS bias lines are referred to VDD and decoupled to it, the NMOS lines to vss, and the fold reference hangs from VDD, so supply steps reach both sides alike |
 | DC operating point | large resistors across Cf | MOS pseudo-resistor pairs biased from the bench current, a gate-current injector on each summing node, power-on reset switches | resistors of 530 Mohm and more cannot be drawn; the summing nodes must carry only picoamperes |
@@ -324,9 +324,11 @@ Beyond the rows:
 - The differential output offset has no limit in the specification; the project's own row `offset` holds it within
   +-20 mV over 20 fixed-seed samples at every corner (results table). At 125 C most of it is the two summing nodes'
   drops across their pseudo-resistors, which the leakage-tracking replica keeps small and alike.
-- The output common mode rests about 12 mV under 0.614 VDD by design (the CM reference's tap at 0.600 VDD): at
-  125 C, slow, the top of full scale runs the boosted PMOS cascode into triode and a mismatch sample's positive
-  offset lengthens its settling (doc/failures.md, Settling under mismatch at the top of full scale).
+- The output common mode follows temperature by design: the CM reference's tap falls from 0.611 VDD at -40 C to
+  0.601 VDD at 125 C (rsil in its upper leg). At -40 C, slow, the input pair's tail needs the output CM near
+  0.614 VDD; at 125 C, slow, the top of full scale runs the boosted PMOS cascode into triode and a mismatch
+  sample's positive offset lengthens its settling (doc/failures.md, Settling under mismatch at the top of full
+  scale).
 - hakra_bias, hakra_cmref, hakra_fbnet and hakra_por are simulated as schematics. Their junction areas are the
   kit's defaults from w and ng, and the feedback network carries estimated bottom-plate and wiring capacitors, so
   the picoampere figures at 125 C (summing-node leakage, pseudo-resistor drop, sustained shift, offset) rest on

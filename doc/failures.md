@@ -370,9 +370,11 @@ finger, and the copy is drawn at 2/4 and 4/4 um: offset -11.0 to +10.9 mV at ss_
 With the offset within +-11 mV, 2 of 20 ss_hot samples still settled in 60.3 and 66.3 ns (step, 20 samples). Cause:
 at 125 C, slow, the step's top runs the boosted PMOS cascode into triode, and each mV that a positive offset adds to
 the top costs about a nanosecond; the output CM at its centre (cmshift swept from -17 to +8 mV at ss_hot: 47.6 to
-58.2 ns) leaves no room for it. Fix: the CM reference's tap at 0.600 VDD, the output CM about 12 mV under
-0.614 VDD: 45.2 to 56.5 ns over the same 20 samples; output_cm -21.2 mV worst of 20 at ff_hot and -20.6 mV worst
-of 100 at ff_cold (doc/cm_spread.md); tail headroom 21.9 mV at 1.14 V, slow, -40 C (headroom bench, signoff sim).
+58.2 ns) leaves no room for it. First fix: the CM reference's tap at 0.600 VDD at every temperature, the output CM
+about 12 mV under 0.614 VDD: 45.2 to 56.5 ns over the same 20 samples, but the idle margin of the input pair's
+tail fell to 22.0 mV at ss, -40 C (opcheck, signoff run), under its 30 mV row, since the inputs sit at the output
+CM. Fix: rsil in the divider's upper leg, so the tap falls from 0.611 VDD at -40 C to 0.601 VDD at 125 C: idle
+margin 31.9 mV at ss_cold (opcheck) and 45.4 to 55.3 ns over 20 samples at ss_hot (step, signoff sim).
 
 ## DC solve stalling at slow and cold
 At ss, -40 C four of the 20 mismatch samples fell back to ngspice's transient operating point, and other samples
