@@ -396,3 +396,16 @@ NMOS pulling the gate lines down solved all 100 too, but an lv NMOS at zero VGS 
 an eighth of the replica's current, and took the pair from 732 to 516 Mohm there; a PMOS feeding the replica line
 latched with the copy above the midpoint; the clamp through an inverter, through the sink line, onto the follower
 or by switching part of the replica diode off failed 5 to 20 of the 20 samples at ss, -40 C.
+
+## Mismatch rows sampled at typical only
+The own rows gain_mismatch, settling_mismatch and offset gave 20 samples at tt alone in a full signoff run, while
+their text names every corner. Cause: a row with samples and no corners list is sampled at the typical corner. Fix:
+each of them lists the five corners, as output_cm does.
+
+## Clamp left to the solver's start
+With the common-mode clamp in place, 2 of the 20 ss_cold mismatch samples (6 and 12) still fell back to ngspice's
+transient operating point once the CM reference gained its rsil units (the devices added moved every later draw).
+Cause: from the solver's default start the clamp's line may begin low, which drives the pseudo-resistors' copies
+down while the gmin steps run. Fix: the benches nodeset the clamp's line 60 mV under VDD, where it sits at the
+operating point (48 to 69 mV under VDD over 100 samples): 100 of 100 op runs of the mismatch decks and the 20
+ss_cold samples of the mismatch bench then solve directly.
