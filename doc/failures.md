@@ -405,7 +405,7 @@ each of them lists the five corners, as output_cm does.
 ## Clamp left to the solver's start
 With the common-mode clamp in place, 2 of the 20 ss_cold mismatch samples (6 and 12) still fell back to ngspice's
 transient operating point once the CM reference gained its rsil units (the devices added moved every later draw).
-Cause: from the solver's default start the clamp's line may begin low, which drives the pseudo-resistors' copies
-down while the gmin steps run. Fix: the benches nodeset the clamp's line 60 mV under VDD, where it sits at the
+Cause: not traced further; the solver's path from its default start, which a change of its gmin step factor also
+moved (gminfactor 3 solved both). Fix: the benches nodeset the clamp's line 60 mV under VDD, where it sits at the
 operating point (48 to 69 mV under VDD over 100 samples): 100 of 100 op runs of the mismatch decks and the 20
 ss_cold samples of the mismatch bench then solve directly.
