@@ -76,8 +76,8 @@ Review of the plan
      - minor
      - One mismatch run per sample for both figures, short transients.
      - ``.ci/run`` prints its wall time.
-     - done: ``.ci/run`` takes 443 s on 8 cores, both configurations, the model bench (five corners) and its
-       planted fault included
+     - done: ``.ci/run`` takes 1121 s on 8 cores, both configurations, the model bench (five corners) and the
+       planted faults included
 
 Review of the revised core
 --------------------------
@@ -375,7 +375,7 @@ the extracted core. PR-7 concerns the programmable gain, which is not built yet.
        caps (doc/architecture.md, Revision 4).
      - ``output_cm`` (20 samples, every corner); ``make cm-spread`` (100 samples at ff_cold, outside CI,
        doc/cm_spread.md).
-     - met: output_cm within 30 mV at every corner over 20 samples (results table); sigma 3.76 mV over 100 samples at ff_cold with the tap at 0.600 VDD (doc/cm_spread.md)
+     - met: output_cm within 30 mV at every corner over 20 samples (results table); sigma 3.93 mV over 100 samples at ff_cold, -5.8 to +10.2 mV (doc/cm_spread.md)
    * - PR-3
      - The power-on detector trips at 1.06 to 1.095 V; at ss_cold a 70 mV dip of 1 us holds the reset for 5.0 us,
        and the reset ties each summing node to its output.
@@ -466,4 +466,4 @@ the plan alone, with concrete cases run on the schematic.
      - minor
      - The whole ``signoff run`` is timed.
      - ``.ci/run`` prints its wall time.
-     - @CITIME@
+     - met: ``.ci/run`` 1121 s on 8 cores on a clean clone (2026-12-26), both configurations with every sample
