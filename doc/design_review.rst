@@ -182,7 +182,7 @@ Cases worked from the plan and the specification
      - The CMFB now drives part of the PMOS sources at the fold nodes, where the error amplifier's output sits at
        the level of its own PMOS mirror; the sinks are fixed. CM crossover 4-8 MHz with 61-78 deg.
      - ``step`` prints ``cm_dev_mv``; ``cmloop`` prints ``ugf_mhz``; ``settling`` at ss_hot.
-     - met: settling 48.1 ns at ss_hot
+     - met: settling 48.1 ns at ss_hot (signoff run)
    * - RV-2
      - ff, 1.14 V, 125 C: A0 60.5 dB, step gain 7.870, sinks 2.5 mV into triode.
      - serious
@@ -362,7 +362,8 @@ the extracted core. PR-7 concerns the programmable gain, which is not built yet.
        pseudo-resistor, unlike between the sides; a +80 mV offset alone gives 7.865 and 93 ns.
      - serious
      - Replica current with a part that follows the midpoint's junction leakage, the midpoint copy at four times
-       the area, and the output CM 12 mV under 0.614 VDD for room at the top of full scale at 125 C, slow
+       the area, and the output CM 10 to 20 mV under 0.614 VDD at 125 C (the CM reference's tap falls with temperature) for room at
+       the top of full scale at 125 C, slow
        (doc/failures.md: summing-node drops, settling at the top of full scale).
      - Own rows ``gain_mismatch``, ``settling_mismatch`` (step, 20 samples, every corner) and ``offset``
        (mismatch, 20 samples, every corner, +-20 mV).
@@ -409,7 +410,7 @@ the extracted core. PR-7 concerns the programmable gain, which is not built yet.
      - Self-cascode fold reference that follows the sources' saturation voltage; the script only draws (597
        lines).
      - ``top_cascode_margin`` (headroom bench); the core's drc and lvs.
-     - met: top_cascode_margin 25.7 mV at ss_cold; the script draws only
+     - met: top_cascode_margin 25.8 mV at ss_cold; the script draws only
    * - PR-7
      - Programmable gain: switch leakage on the summing nodes, unused units, their plates and overlapping controls.
      - serious
@@ -439,7 +440,7 @@ the plan alone, with concrete cases run on the schematic.
      - serious
      - The replica line adds the leakage of dummy p+ diffusions in a well on VDD, femtoamperes at -40 C.
      - ``pseudo_resistor`` at every corner; ``offset`` (20 samples).
-     - met: pseudo_resistor 788 Mohm worst (ff_hot); offset within +-20 mV
+     - met: pseudo_resistor 787 Mohm worst (ff_hot); offset within +-20 mV
    * - RV4-2
      - Sense devices at L = 10 um would need W = 5.2 um, 0.61 pF per output, and take the CM loop to 14 to 39 deg.
      - serious

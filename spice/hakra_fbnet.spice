@@ -15,7 +15,8 @@ XF nfd mid shift vss sg13_lv_nmos w=2u l=4u ng=1
 XFP nfd nfd vdd vdd sg13_lv_pmos w=4u l=4u ng=1
 XDP copy nfd vdd vdd sg13_lv_pmos w=4u l=4u ng=1
 XD copy copy shift vss sg13_lv_nmos w=2u l=4u ng=1
-* 100 nA sink for follower and diode: ten fingers of the sink-line device
+* sink for follower and diode, ten fingers of the sink-line device: 43 nA (ss, -40 C), 73 nA (tt) to 140 nA
+* (ff, 125 C), op of the openloop deck
 XZ shift nline vss vss sg13_lv_nmos w=1.5u l=10u ng=10
 
 * replica: 250 fingers of the pair device as a diode from copy; bulk on VDD as the pair's
@@ -98,7 +99,8 @@ XPRN outp sumn vdd vss nline nrep rstb clampb hakra_prpair
 * summing nodes are back. At the operating point the outputs sit within 20 mV of the summing nodes or below them
 * (pseudores; op of the mismatch decks, 20 samples a corner), and in a differential swing one output lies below
 * them, so the clamp stays off
-* tail: four fingers of the sink-line device, 40 nA, which keeps the pair in weak inversion at every corner
+* tail: four fingers of the sink-line device, four tenths of XZ's 43 to 140 nA (openloop op), which keeps the
+* pair in weak inversion at every corner
 XST ct nline vss vss sg13_lv_nmos w=0.6u l=10u ng=4
 * summing-node side: one 0.5/1 um device per summing node; its gate passes femtoamperes (pseudores op)
 XSP cm sump ct vss sg13_lv_nmos w=0.5u l=1u ng=1

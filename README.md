@@ -5,7 +5,8 @@ gain of 8, drives 2 pF per side from a 500 ohm per side source, and is the ADC d
 chip. It works from 1.14 to 1.26 V over -40 to 125 C. Full scale is 600 mVpp differential about an output common mode
 of 0.614 VDD. The common-mode reference's tap falls with temperature, from 0.611 VDD at -40 C to 0.601 VDD at
 125 C, so the output common mode rests near 0.614 VDD cold, where the input pair's tail needs the room, and about
-12 mV under it hot, where the top of full scale needs it; within the specification's 30 mV.
+10 to 20 mV under it hot (output_cm at ss_hot and ff_hot in the results table), where the top of full scale needs
+it; within the specification's 30 mV.
 
 The OTA is an NMOS-input folded cascode with cascoded input devices and gain-boosted PMOS cascodes (one single-ended
 booster per side). Its common-mode feedback is continuous-time: an NMOS sense pair in deep triode (gates on the

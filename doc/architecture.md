@@ -232,7 +232,7 @@ time, which is checked by timing the whole `signoff run` (review RV4-5).
   point the clamp's PMOS carries under 1 fA.
 - Common-mode reference: four rsil units (+3100 ppm/K) make about 9 % of the rppd divider's upper leg, so the tap
   falls from 0.611 VDD at -40 C to 0.601 VDD at 125 C. Cold, the input pair's tail keeps its 30 mV of idle margin
-  (the inputs sit at the output CM); hot, the output CM about 12 mV under 0.614 VDD gives the top of full scale
+  (the inputs sit at the output CM); hot, the output CM 10 to 20 mV under 0.614 VDD (signoff run, output_cm) gives the top of full scale
   its room under mismatch (doc/failures.md, Settling under mismatch at the top of full scale).
 - Fold reference, CMFB error amplifier, power-on detector and layout as planned above (doc/failures.md, revision 4
   notes).
