@@ -18,29 +18,30 @@ cl1 outp 0 2p
 cl2 outn 0 2p
 
 * copies of one pair on the stage's own node voltages: the summing node at sum+ds, the output at out+dout
-* The pair alone is copied, with its bias lines, rstb and the clamp line, so that its current is read without the
-* injector.
+* The pair alone is copied, with its bias lines, rstb, the clamp line and the start-up window's swb, so that its
+* current is read without the injector.
 .param dr=1m dv=0.15
-.subckt paircopy out sum nline nrep rstb clampb vdd ds=0 dout=0
+.subckt paircopy out sum nline nrep rstb clampb swb vdd ds=0 dout=0
 eout out2 0 value={v(out)+dout}
 esum sum2 0 value={v(sum)+ds}
 enl nline2 0 nline 0 1
 enr nrep2 0 nrep 0 1
 erstb rstb2 0 rstb 0 1
 ecl clampb2 0 clampb 0 1
+esw swb2 0 swb 0 1
 vam sum2 sum3 0
-xc out2 sum3 vdd 0 nline2 nrep2 rstb2 clampb2 hakra_prpair
+xc out2 sum3 vdd 0 nline2 nrep2 rstb2 clampb2 swb2 hakra_prpair
 .ends paircopy
-xp0 outn xdut.sump xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb vdd paircopy ds=0 dout=0
-xn0 outp xdut.sumn xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb vdd paircopy ds=0 dout=0
-xpu outn xdut.sump xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb vdd paircopy ds={dr} dout=0
-xnu outp xdut.sumn xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb vdd paircopy ds={dr} dout=0
-xpd outn xdut.sump xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb vdd paircopy ds={-dr} dout=0
-xnd outp xdut.sumn xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb vdd paircopy ds={-dr} dout=0
-xph outn xdut.sump xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb vdd paircopy ds=0 dout={dv}
-xnh outp xdut.sumn xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb vdd paircopy ds=0 dout={dv}
-xpl outn xdut.sump xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb vdd paircopy ds=0 dout={-dv}
-xnl outp xdut.sumn xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb vdd paircopy ds=0 dout={-dv}
+xp0 outn xdut.sump xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb xdut.xfbnet.swb vdd paircopy ds=0 dout=0
+xn0 outp xdut.sumn xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb xdut.xfbnet.swb vdd paircopy ds=0 dout=0
+xpu outn xdut.sump xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb xdut.xfbnet.swb vdd paircopy ds={dr} dout=0
+xnu outp xdut.sumn xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb xdut.xfbnet.swb vdd paircopy ds={dr} dout=0
+xpd outn xdut.sump xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb xdut.xfbnet.swb vdd paircopy ds={-dr} dout=0
+xnd outp xdut.sumn xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb xdut.xfbnet.swb vdd paircopy ds={-dr} dout=0
+xph outn xdut.sump xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb xdut.xfbnet.swb vdd paircopy ds=0 dout={dv}
+xnh outp xdut.sumn xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb xdut.xfbnet.swb vdd paircopy ds=0 dout={dv}
+xpl outn xdut.sump xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb xdut.xfbnet.swb vdd paircopy ds=0 dout={-dv}
+xnl outp xdut.sumn xdut.xfbnet.nline xdut.xfbnet.nrep xdut.rstb xdut.xfbnet.clampb xdut.xfbnet.swb vdd paircopy ds=0 dout={-dv}
 
 * one copy of the whole network, with its own ipr sink, for the current into the summing nodes
 .subckt netcopy ip in sp sn op on rstb ib vdd
@@ -95,5 +96,10 @@ let v_across_mv = max(abs(vap), abs(van))*1e3
 let i_gate_pa = max(igp, ign)*1e12
 let i_net_pa = max(abs(inetp), abs(inetn))*1e12
 let i150_pa = max(max(hp, lp), max(hn, ln))*1e12
-print r_mohm v_across_mv i_gate_pa i_net_pa i150_pa
+
+* the gate line's start-up detector with the output 150 mV above and below: its node must stay near 0 V
+let kick_hi = max(v(xph.xc.kick), v(xnh.xc.kick))
+let kick_lo = max(v(xpl.xc.kick), v(xnl.xc.kick))
+let kick150_mv = max(kick_hi, kick_lo)*1e3
+print r_mohm v_across_mv i_gate_pa i_net_pa i150_pa kick150_mv
 .endc

@@ -51,9 +51,9 @@ xcl vinp vinn xdut.sump xdut.sumn outp outn vdd shift xdut.rstb ib xdut.xfbnet.c
 .nodeset v(xdut.sump)={vcm} v(xdut.sumn)={vcm} v(outp)={vcm} v(outn)={vcm} v(xdut.xfbnet.clampb)={vdd-0.06}
 
 .control
-* the sweep starts 150 mV below idle: further down the copies' pairs see more than 0.45 V, and at ss, -40 C
-* ngspice's DC solve falls back to its transient operating point there; the shift under the signal is upward
-dc vshift -0.15 0.3 2m
+* two sweeps from the idle point, up to +300 mV and down to -150 mV, so that each DC solve starts where the stage
+* rests; further down the copies' pairs see more than 0.45 V. The up sweep's crossing is taken where it has one
+dc vshift 0 0.3 2m
 * mean current of the two signal copies against the idle current, per side
 let excess_p = (i(v.xch.vamp)+i(v.xcl.vamp))/2-i(v.xc0.vamp)
 let excess_n = (i(v.xch.vamn)+i(v.xcl.vamn))/2-i(v.xc0.vamn)
@@ -64,6 +64,19 @@ let shift_p = 1
 let shift_n = 1
 meas dc shift_p when excess_p=0 cross=1
 meas dc shift_n when excess_n=0 cross=1
+set up_p = "$&shift_p"
+set up_n = "$&shift_n"
+dc vshift 0 -0.15 -2m
+let excess_p = (i(v.xch.vamp)+i(v.xcl.vamp))/2-i(v.xc0.vamp)
+let excess_n = (i(v.xch.vamn)+i(v.xcl.vamn))/2-i(v.xc0.vamn)
+let shift_p = $up_p
+let shift_n = $up_n
+if abs(shift_p) > 0.5
+  meas dc shift_p when excess_p=0 cross=1
+end
+if abs(shift_n) > 0.5
+  meas dc shift_n when excess_n=0 cross=1
+end
 if abs(shift_p) > 0.5 | abs(shift_n) > 0.5
   echo "sustained: no balance within -150 to +300 mV"
 else

@@ -395,7 +395,7 @@ the extracted core. PR-7 concerns the programmable gain, which is not built yet.
        common-mode clamp in hakra_fbnet drives the pseudo-resistors harder when both outputs sit above both
        summing nodes, so that gmin stepping no longer stalls (doc/failures.md: DC solve stalling at slow and cold).
      - Every deck bench's own rows (a voided figure fails its row); tests/test_direct_op.py.
-     - met: no transient operating point in any bench of the signoff run; the sustained sweep starts 150 mV below idle (its copies fall back below that at ss_cold)
+     - met: no transient operating point in any bench of the signoff run; the sustained bench sweeps from idle to +300 mV and to -150 mV
    * - PR-5
      - sustained_shift at ss_hot is common mode and upward; its differential part under mismatch, an offset that
        follows the signal's history, was not measured.
@@ -417,6 +417,14 @@ the extracted core. PR-7 concerns the programmable gain, which is not built yet.
      - Not built yet; on signoff/pending as ``programmable_gain``.
      - Own rows per gain, to come with the gain-select logic.
      - open, listed
+   * - PR-8
+     - Start-up diode across each pseudo-resistor conducted within full scale: 134 ns after a hold, 183 ns after
+       a slow ramp (ff_hot).
+     - serious
+     - Removed; detector-gated kick and start-up window instead.
+     - ``settling_after_hold``, ``settling_after_powerup``, ``pseudo_resistor_full_scale``; fault
+       ``startup_diode_across_pair``
+     - met: 43.9 and 51.0 ns worst (ss_hot)
 
 Review of revision 4
 --------------------

@@ -1,7 +1,7 @@
 * HAKRA feedback network with replica-biased pseudo-resistors and gate-current injectors
 
 * pseudo-resistor pair with its own midpoint-tracking gate bias
-.subckt hakra_prpair out sum vdd vss nline nrep rstb clampb
+.subckt hakra_prpair out sum vdd vss nline nrep rstb clampb swb
 
 * the pair: 0.15/10 um, wells on VDD; the body effect lifts |Vt| so that the replica diode below keeps
 * 0.09 V or more across it at fast and hot, and no well junction loads the midpoint or the summing node
@@ -39,13 +39,25 @@ XRS sum rstb out vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 * within a few mV for the 200 ns that settling is read over (without it, 0.3 mV of droop at tt)
 XCM mid vss cap_cmim w=18.3u l=18.3u
 
-* start-up path for the DC solve: an NMOS diode from the midpoint down to the summing node. While the
-* solver's gmin steps pull the summing nodes low, the outputs rail high and the pair lifts the summing
-* node with no more than its saturation current (tens of pA), so the stage only comes back near 1e-12 S,
-* where ngspice's gmin stepping stalls. The diode lifts it with nA once it is a threshold below the
-* midpoint. At the operating point (openloop deck, nominal corners) it carries 1 fA at ss, -40 C, 1 pA at
-* tt, 6 pA at ss, 125 C and 22 pA beside the pair's 34 pA at ff, 125 C, where it lowers the resistance
-XCU mid mid sum vss sg13_lv_nmos w=1.5u l=10u ng=10
+* start-up of the pair. XR's 375 um2 gate sits on the well, so a fast VDD ramp lifts the gate line with VDD, and with
+* the midpoint low the follower is off and the copy sits near 0.1 V; the gate line then stays high, the pair stays
+* off and nothing but leakage lifts the midpoint. On a slow ramp the output common mode keeps rising with VDD after
+* the power-on release, faster than the pairs lift the summing nodes. The kick node rises when the midpoint sits
+* several tenths of a volt below the output (XSD) or, within the start-up window after a VDD ramp, when the
+* common-mode clamp has fired (XSQ, swb low); one sink-line finger (XSK) holds it at 0 V otherwise. Kicked, the gate
+* line is pulled to the copy (XSG) and to vss (XSV), so the pair conducts and the midpoint follows the output. All
+* devices 0.15/10 um, the pair's own, so that each detector and pull is weak beside the stage's nA nodes. Each
+* path is in series with a detector that stays off within full scale: the midpoint sees only XSD's gate, and with
+* the output 150 mV above or below its rest the kick node stays near 0 V (pseudores, kick150_mv)
+XSD kick mid out vdd sg13_lv_pmos w=0.15u l=10u ng=1
+XSK kick nline vss vss sg13_lv_nmos w=0.15u l=10u ng=1
+XSG gate kick copy vss sg13_lv_nmos w=0.15u l=10u ng=1
+XSQ kick swb out vdd sg13_lv_pmos w=0.15u l=10u ng=1
+XSV gate kick vss vss sg13_lv_nmos w=0.15u l=10u ng=1
+* window switch: ties the summing node to its output while swb is low (start-up window open and clamp fired), so
+* that after a slow ramp the summing nodes catch up with the output common mode. Its gate is on VDD otherwise, like
+* XRS's once released; minimum width for the same reason as XRS, L 0.5 um for a lower off current than XRS's
+XRW sum swb out vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
 
 * clamp pull-down on the copy: with the clamp line low it draws current out of the copy, so the copy and the gate
 * line fall and the pair conducts more. One finger of the pair's size. A PMOS because an lv NMOS passes nA at zero
@@ -89,8 +101,28 @@ XPN nline ipr vdd vdd sg13_lv_pmos w=1u l=1u ng=2
 XNL nline nline vss vss sg13_lv_nmos w=1.5u l=10u ng=10
 
 * pseudo-resistor pairs; side p from outn to sump
-XPRP outn sump vdd vss nline nrep rstb clampb hakra_prpair
-XPRN outp sumn vdd vss nline nrep rstb clampb hakra_prpair
+XPRP outn sump vdd vss nline nrep rstb clampb swb hakra_prpair
+
+* start-up window: hold is coupled to VDD by XCH and drained by a four-device stack of the sink line (1 to 4 nA),
+* so a VDD ramp leaves it high for tens of us after VDD has settled. In DC it has no path but the stack, so it rests
+* at 0 V and holdb at VDD. sw follows hold through XTP while the clamp line is low and the window open, and is held
+* at 0 V by XTN (clamp off) or XTD (window closed) otherwise; swb = not sw opens the pairs' window paths (XSQ, XRW).
+* Every node of this logic is driven in every state: two off devices in series would leave a node that ngspice's
+* gmin steps cannot place at -40 C. Logic devices 0.15/1 um, slow enough for a window of tens of us
+XHN1 hold nline hn1 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XHN2 hn1 nline hn2 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XHN3 hn2 nline hn3 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XHN4 hn3 nline vss vss sg13_lv_nmos w=0.15u l=10u ng=1
+XCH vdd hold cap_cmim w=14.1u l=14.1u
+XWP holdb hold vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
+XWN holdb hold vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+XTP sw clampb hold vdd sg13_lv_pmos w=0.15u l=1u ng=1
+XTN sw clampb vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+XTD sw holdb vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+XIP swb sw vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
+XIN swb sw vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+
+XPRN outp sumn vdd vss nline nrep rstb clampb swb hakra_prpair
 
 * common-mode clamp. The pairs saturate near 20 pA at ss, -40 C (pseudores). A larger pull on both summing nodes,
 * such as a DC solver's gmin steps near 1e-12 S, leaves them at the input pair's cutoff with both outputs high, and

@@ -16,7 +16,10 @@ with a MOS pseudo-resistor pair across each feedback capacitor, biased by a repl
 junction leakage it must carry (a share of the bench current plus the leakage of dummy p+ diffusions); a PMOS
 gate-tunnelling injector on each summing node returns most of the input pair's gate current. A common-mode clamp
 drives the pseudo-resistors harder when both outputs sit above both summing nodes, which happens only away from the
-operating point (in a DC solver's stepping, or at power-up). A power-on pulse ties each summing node to its output
+operating point (in a DC solver's stepping, or at power-up). A start-up kick per side pulls the pair's gate line
+down when the midpoint sits several tenths of a volt below the output or, for tens of us after a VDD ramp, when the
+clamp has fired; within that window a fired clamp also ties each summing node to its output. No start-up path
+conducts within full scale. A power-on pulse ties each summing node to its output
 until the supply is up; once released, the detector latches and re-arms only below 0.53 to 0.75 V, so supply droops
 do not reset the stage.
 

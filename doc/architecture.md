@@ -225,11 +225,20 @@ time, which is checked by timing the whole `signoff run` (review RV4-5).
 - Feedback network: the replica line is a tenth of a sink-line finger through a 10:1 PMOS mirror plus the leakage
   of 40 dummy p+ diffusions, on a ten-device series diode; each one-finger copy carries about ten times the line
   (XK 4.6 nA at ss, -40 C to 30 nA at ff, 125 C, op of the openloop deck). The midpoint copy is 2/4 and 4/4 um.
-  An NMOS diode XCU from each midpoint to its summing node, and a common-mode clamp (a detector pair on 40 nA that
-  compares both summing nodes with both outputs, and a PMOS per side that pulls the copy down when its line
-  falls), let the DC solve converge at every sample: gmin stepping otherwise stalls on a branch where both summing
-  nodes rest at the input pair's cutoff (doc/failures.md, DC solve stalling at slow and cold). At the operating
-  point the clamp's PMOS carries under 1 fA.
+  A common-mode clamp (a detector pair on 40 nA that compares both summing nodes with both outputs, and a PMOS per
+  side that pulls the copy down when its line falls) drives the pairs harder when both outputs sit above both
+  summing nodes; at the operating point the clamp's PMOS carries under 1 fA. Nothing else conducts onto a midpoint
+  or a summing node.
+- Start-up of the pairs: per side, a kick node rises when the midpoint sits several tenths of a volt below the
+  output, or when the clamp has fired within a start-up window; kicked, the gate line is pulled to the copy and to
+  vss. Within the window a fired clamp also closes a switch from each summing node to its output. The window node
+  is coupled to VDD by 0.3 pF and drained by a four-device stack of the sink line, so it is open for tens of us
+  after a VDD ramp and closed in every DC solve; its logic drives every node in every state. This lets the pairs
+  start after a fast ramp (the replica's gate would otherwise ride up with VDD on its well capacitance) and lets
+  the summing nodes follow the output common mode after a release during a slow ramp (rows
+  settling_after_powerup, gain_after_slow_startup). It replaces a start-up diode from each midpoint to its summing
+  node, which conducted within full scale (doc/failures.md, Start-up diode conducting within full scale). The
+  stage's DC solve takes itl2 = 1000 (signoff/hakra.toml).
 - Common-mode reference: four rsil units (+3100 ppm/K) make about 9 % of the rppd divider's upper leg, so the tap
   falls from 0.611 VDD at -40 C to 0.601 VDD at 125 C. Cold, the input pair's tail keeps its 30 mV of idle margin
   (the inputs sit at the output CM); hot, the output CM 10 to 20 mV under 0.614 VDD (signoff run, output_cm) gives the top of full scale
@@ -237,4 +246,5 @@ time, which is checked by timing the whole `signoff run` (review RV4-5).
 - Fold reference, CMFB error amplifier, power-on detector and layout as planned above (doc/failures.md, revision 4
   notes).
 - Benches: the outputs are nodeset at the output CM as well as the summing nodes; cmshift starts at the stage's own
-  output CM; the sustained bench's copies take the stage's clamp line and its sweep starts 150 mV below idle.
+  output CM; the sustained bench's copies take the stage's clamp line and it sweeps from idle up to +300 mV and down to
+  -150 mV.

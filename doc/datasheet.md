@@ -274,8 +274,13 @@ bench current off by more than a few percent has not been run.
 Power-up. A power-on block holds each summing node at its output until the supply is up, so the stage starts as a
 unity-gain buffer at the output common mode. On a 1 us ramp it releases 1 to 6 us after VDD passes 90 %; on a slow
 ramp it releases once VDD has passed its trip (0.74 to 1.10 V over the corners, the mixed corners and mismatch,
-doc/por_trip.md) plus the timer. The stage amplifies within 10 us of power-up (rows `startup`,
-`gain_after_startup`, `gain_after_slow_startup`). Bring the source's common mode up with or before VDD. Once
+doc/por_trip.md) plus the timer. A pseudo-resistor whose midpoint lags its output by several tenths of a volt
+pulls its own gate line down; for tens of us after a VDD ramp a start-up window is open, within which a fired
+common-mode clamp does the same and also ties each summing node to its output, so that the pairs and the summing
+nodes catch up with the outputs. No start-up path conducts within full scale. The stage amplifies within 10 us of power-up (rows `startup`,
+`gain_after_startup`, `gain_after_slow_startup`), and the row's 37.5 mV step settles in 34.7 to 51.0 ns (worst at
+ss_hot; 39.9 to 45.0 ns at ff_hot) 10 and 30 us after the end of a 1 us or a 100 us ramp (signoff run, row
+`settling_after_powerup`). Bring the source's common mode up with or before VDD. Once
 released the detector latches: a droop from 1.14 to 1.0 V of 1 or 10 us does not reset the stage (rows
 `droop_no_reset`, `droop_gain`), and VDD must fall below its re-arm level, 0.53 to 0.75 V (doc/por_trip.md), for
 the next power-up to get a full reset.
@@ -356,7 +361,7 @@ Beyond the rows:
   those areas.
 - Every bench whose figure rests on the summing nodes' DC solves its operating point directly; a run that takes
   ngspice's transient operating point has its figures voided by the bench's post step (benches/direct_op.py) and
-  fails its row. The sustained bench's sweep starts 150 mV below idle, since further down its copies of the
-  network fall back at ss, -40 C.
+  fails its row. The sustained bench sweeps from idle, up to +300 mV and down to -150 mV, so that each DC solve
+  starts where the stage rests; further down its copies' pairs see more than 0.45 V.
 - The power-on release on a slow ramp is 0.7822 V at worst under mismatch at ff, 125 C, 1.14 V, 2.2 mV above
   the 0.78 V row (doc/por_trip.md, 100 samples).

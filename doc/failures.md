@@ -409,3 +409,43 @@ Cause: not traced further; the solver's path from its default start, which a cha
 moved (gminfactor 3 solved both). Fix: the benches nodeset the clamp's line 60 mV under VDD, where it sits at the
 operating point (48 to 69 mV under VDD over 100 samples): 100 of 100 op runs of the mismatch decks and the 20
 ss_cold samples of the mismatch bench then solve directly.
+
+## Start-up diode conducting within full scale
+The NMOS diode XCU from each midpoint to its summing node, a start-up path for the DC solve, conducted nA at fast
+and hot once the midpoint sat about 100 mV above the summing node. With +37.5 mV held 10 us, the step back settled
+in 133.6 ns at ff_hot (0.64 mV of movement from 60 to 200 ns after the edge), and the steps after a 100 us ramp in
+up to 182.6 ns (`signoff sim signoff/hakra.toml hold powerup --corner ff_hot`, rows settling_after_hold and
+settling_after_powerup). No bench had held a level or stepped long after power-up, and `pseudores` printed the
+pair's current at 150 mV (1.58 nA at ff_hot) under no row. Fix: XCU removed; the row pseudo_resistor_full_scale now
+holds that current, and the planted fault startup_diode_across_pair puts the diode back.
+
+## DC solve after the start-up diode was removed
+Without XCU, 4 of 100 mismatch op runs fell back to ngspice's transient operating point; the fallback left each
+midpoint near 0 V with the gate line at 1.1 V, held there by the replica's gate tunnelling. ngspice's dynamic gmin
+stepping (`set ngdebug`) stalls near 1e-12 S, where its pull on the nodes around each summing node passes what the
+pairs carry. Fix: a kick node per side (midpoint several tenths of a volt below the output) pulls the gate line to
+the copy, and each gmin step may take 1000 Newton iterations (itl2). Not taken on the way: a two-device diode stack
+in place of XCU (the lv NMOS stack passes 18 nA at 150 mV at ff, 125 C, device sweep); every path that let the
+common-mode clamp pull the gate lines or tie the summing nodes to the outputs in DC, which failed 25 to 67 of 100
+op runs of the mismatch decks.
+
+## Pairs off after a fast ramp, summing nodes behind after a slow one
+With XCU removed and only the DC kick, the power-up steps settled in 150 ns at tt and 187 ns at ff_cold (1 us ramp,
+10 us), and in 151 to 152 ns at ff_cold after a 100 us ramp. Cause, fast ramp: the replica's 375 um2 gate on its
+well lifts the gate line with VDD, so the pairs stay off and the midpoints at 0 V until the nA sink discharges
+about 5 pF. Cause, slow ramp: the power-on pulse releases at 0.83 V at ff_cold, then the output common mode rises
+another 0.26 V with VDD, and the clamp alone lifts the summing nodes by about 4 nA. First fix: a start-up window
+(0.3 pF from VDD onto a node drained by a four-device sink stack), within which the kick also pulls the gate line
+to vss and the common-mode clamp also kicks. In the full run that followed, tt still failed after a 100 us ramp:
+gain_after_slow_startup 7.823 and the step 10 us after the ramp 194.9 ns; the kicked pair, in triode near
+10 Mohm, had left the summing nodes 60 mV under the outputs with the clamp still on. Fix: within the window, a
+clamp that has fired also closes a switch from each summing node to its output (XRW).
+
+## Start-up window logic with nodes that only off devices touch
+The window's paths were first built as two devices in series per path (window and clamp, or window and kick), and
+then with a NAND gate. In a DC solve the window and the clamp are both off, so the node between the two devices
+has nothing but their off current, femtoamperes at -40 C; 1 to 5 of 100 op runs of the mismatch decks fell back to
+the transient operating point, all at -40 C, and nodesets on each pair's inner nodes or itl1 = 1000 did not help.
+Fix: one gate signal swb from logic whose every node is driven in every state (sw is pulled to hold through a PMOS
+while the clamp line is low and to vss by one of two NMOS otherwise), and one device per path: 0 of 100 op runs
+of the mismatch decks fell back (ngspice on the mismatch bench's decks of a signoff run, netlist edited).
