@@ -58,12 +58,18 @@ dc vshift 0 0.3 2m
 let excess_p = (i(v.xch.vamp)+i(v.xcl.vamp))/2-i(v.xc0.vamp)
 let excess_n = (i(v.xch.vamn)+i(v.xcl.vamn))/2-i(v.xc0.vamn)
 
-* the shift where each side's mean current equals its idle current again; a measure that finds no
-* crossing leaves its start value of 1 V, which voids every figure below
+* the shift where each side's mean current equals its idle current again, taken from the sweep whose ends lie on
+* either side of it (the up sweep first), so that no measure runs without a crossing; with none in either sweep the
+* start value of 1 V stays, which voids every figure below
 let shift_p = 1
 let shift_n = 1
-meas dc shift_p when excess_p=0 cross=1
-meas dc shift_n when excess_n=0 cross=1
+let last = length(excess_p)-1
+if excess_p[0]*excess_p[last] <= 0
+  meas dc shift_p when excess_p=0 cross=1
+end
+if excess_n[0]*excess_n[last] <= 0
+  meas dc shift_n when excess_n=0 cross=1
+end
 set up_p = "$&shift_p"
 set up_n = "$&shift_n"
 dc vshift 0 -0.15 -2m
@@ -71,11 +77,16 @@ let excess_p = (i(v.xch.vamp)+i(v.xcl.vamp))/2-i(v.xc0.vamp)
 let excess_n = (i(v.xch.vamn)+i(v.xcl.vamn))/2-i(v.xc0.vamn)
 let shift_p = $up_p
 let shift_n = $up_n
+let last = length(excess_p)-1
 if abs(shift_p) > 0.5
-  meas dc shift_p when excess_p=0 cross=1
+  if excess_p[0]*excess_p[last] <= 0
+    meas dc shift_p when excess_p=0 cross=1
+  end
 end
 if abs(shift_n) > 0.5
-  meas dc shift_n when excess_n=0 cross=1
+  if excess_n[0]*excess_n[last] <= 0
+    meas dc shift_n when excess_n=0 cross=1
+  end
 end
 if abs(shift_p) > 0.5 | abs(shift_n) > 0.5
   echo "sustained: no balance within -150 to +300 mV"

@@ -159,7 +159,7 @@ Cases worked from the plan and the specification
        three. Needs a near-linear pair and far less net leakage.
      - ``sustained`` bench (copies of the network at +-150 mV on the stage's operating point), own row
        ``sustained_shift``.
-     - open: 107.7 mV worst (ff_hot) after three attempts (doc/attempts/), listed
+     - open: 88.8 mV worst (ss_hot) after three attempts (doc/attempts/), listed
    * - SC-3
      - Top headroom has no allowance for a +30 mV output CM error.
      - serious
@@ -402,7 +402,7 @@ the extracted core. PR-7 concerns the programmable gain, which is not built yet.
      - serious
      - The sustained bench prints each side's shift and their difference.
      - Own row ``sustained_differential`` (20 samples at ss_hot, ff_cold, ff_hot, at most 3 mV).
-     - open: up to 21.7 mV (ss_hot) against 3 mV, listed; part of sustained_shift, out of reach
+     - open: up to 81.3 mV (ff_cold) against 3 mV, listed; part of sustained_shift, out of reach
    * - PR-6
      - top_cascode_margin -10.3 mV at 1.14 V, slow, -40 C; the layout script was 836 lines, part of it a spacing
        and short check that DRC and LVS already make.

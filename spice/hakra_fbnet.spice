@@ -108,7 +108,7 @@ XPRP outn sump vdd vss nline nrep rstb clampb swb hakra_prpair
 * at 0 V and holdb at VDD. sw follows hold through XTP while the clamp line is low and the window open, and is held
 * at 0 V by XTN (clamp off) or XTD (window closed) otherwise; swb = not sw opens the pairs' window paths (XSQ, XRW).
 * Every node of this logic is driven in every state: two off devices in series would leave a node that ngspice's
-* gmin steps cannot place at -40 C. Logic devices 0.15/1 um, slow enough for a window of tens of us
+* gmin steps cannot place at -40 C. Logic devices 0.15/1 um: small gates on hold, whose only drain is the stack
 XHN1 hold nline hn1 vss sg13_lv_nmos w=0.15u l=10u ng=1
 XHN2 hn1 nline hn2 vss sg13_lv_nmos w=0.15u l=10u ng=1
 XHN3 hn2 nline hn3 vss sg13_lv_nmos w=0.15u l=10u ng=1

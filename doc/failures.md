@@ -449,3 +449,11 @@ the transient operating point, all at -40 C, and nodesets on each pair's inner n
 Fix: one gate signal swb from logic whose every node is driven in every state (sw is pulled to hold through a PMOS
 while the clamp line is low and to vss by one of two NMOS otherwise), and one device per path: 0 of 100 op runs
 of the mismatch decks fell back (ngspice on the mismatch bench's decks of a signoff run, netlist edited).
+
+## Sustained shift without the start-up diode
+With XCU removed, the sustained bench's shift fell from 100.1 to 1.6 mV at tt but rose from 15.0 to 30.9 mV at
+ss_cold (downward), against 20 mV; 88.8, 54.5 and 76.7 mV at ss_hot, ff_cold and ff_hot (signoff run, extracted
+core). Cause: under the +-150 mV signal the diode conducted on the high half only, and at slow and cold that
+rectified current had offset the summing node's net outward leakage. Not fixed: any path that does so conducts
+within full scale; sustained_shift stays on signoff/pending, out of reach. The bench's first DC point, 150 mV
+below idle, also fell back at ff_cold sample 12; fix: it sweeps from idle, up to +300 mV and down to -150 mV.
