@@ -215,8 +215,8 @@ command (`signoff help`). Only the last line `SIGNOFF PASS` of a `signoff run` i
 - After `make signoff`, `make results` rewrites the generated tables in this file and in doc/datasheet.md, and
   `make plots` redraws the datasheet's plots (doc/plots/), both from build/signoff/hakra.
 
-`.ci/run` installs what it needs, runs `make test` and prints its wall time: 1121 s on 8 cores on a clean clone
-with an empty HOME (2026-12-26), every mismatch sample, the model bench and the planted faults included. `make gds` prints Magic's own DRC count, three MIM.e notes beside the CM capacitors;
+`.ci/run` installs what it needs, runs `make test` and prints its wall time: 4882 s on 8 cores on a clean clone
+with an empty HOME (2026-12-26; other simulations shared the machine for part of it), every mismatch sample, the model bench and the planted faults included. `make gds` prints Magic's own DRC count, three MIM.e notes beside the CM capacitors;
 the sign-off DRC is the kit's deck run by `signoff run`, which finds no violation.
 
 The noise bench takes the kit's rppd resistors as noisy: a 5.2 kohm rppd gives 9.29 nV/sqrt(Hz) in `.noise` at
